@@ -1,0 +1,35 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+CONFIG ?= signoff/goanna.toml
+BENCH ?= response
+CORNER ?= tt
+BENCHES = response bandpass thd noise power startup
+
+.PHONY: all lock tables test sim typical signoff check clean
+
+all: tables typical
+
+# copy of the locked specification; run by hand, never from CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+tables:
+	$(PYTHON) gmid/build_tables.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+typical:
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

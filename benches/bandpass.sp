@@ -1,0 +1,35 @@
+goanna-bridge band-pass gain bench
+.include cells/goanna_bridge.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* 1 KHZ AT 20 MVPP THROUGH THE SOURCE RESISTANCE
+VSIG sig vcms dc 0 sin(0 10m 1k)
+RSIG sig in 10k
+CLOAD out 0 1p
+
+XDUT vdd 0 ibias vcm in out goanna_bridge
+
+.option method=gear reltol=1e-4
+.control
+save in out
+tran 2u 10m
+let in_pp = -1
+let out_pp = -1
+meas tran in_pp pp v(in) from=8m to=10m
+meas tran out_pp pp v(out) from=8m to=10m
+if (in_pp > 0) & (out_pp > 0)
+  let gain_db = 20*log10(out_pp/in_pp)
+  let vout_pp_mv = 1000*out_pp
+  echo "gain_db = $&gain_db"
+  echo "vout_pp_mv = $&vout_pp_mv"
+else
+  echo "bandpass: amplitude measure failed"
+  quit 1
+end
+.endc
+.end

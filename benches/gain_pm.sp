@@ -1,0 +1,68 @@
+goanna-bridge gain-stage loop bench
+.param vprobe=1 iprobe=0
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* SOURCE AND LOAD
+VSIG sig vcms dc 0
+RSIG sig in 10k
+CLOAD out 0 1p
+
+* WHOLE CIRCUIT, GAIN LOOP BROKEN AT THE INVERTING INPUT
+* VPROBE carries the series voltage injection and IPROBE the shunt current injection. Each run
+* turns one of them on, and the control block combines the two runs (Tian's return ratio).
+XCORE vdd 0 ibias vcm in x vd vr vctl grep gpair ibo ibb ibg hp_core
+XLOOP vdd 0 vr vd vctl ibo loop_ota
+XBUF vdd 0 x xb xb ibb buffer
+XGAIN vdd 0 xb inn fb out vcm ibg gain_stage
+VPROBE inn fb dc 0 ac {vprobe}
+IPROBE 0 inn dc 0 ac {iprobe}
+
+* WIRE LOADS AS IN THE TOP LEVEL
+CW_X x 0 5f
+CW_VD vd 0 2f
+CW_VR vr 0 2f
+CW_VCTL vctl 0 2f
+CW_XB xb 0 5f
+CW_FB fb 0 3f
+CW_OUT out 0 5f
+
+.option method=gear reltol=1e-4
+.control
+op
+ac dec 50 100 100meg
+let series_node = v(inn)
+set first_run = $curplot
+
+alterparam vprobe=0
+alterparam iprobe=1
+reset
+ac dec 50 100 100meg
+let shunt_current = -i(vprobe)
+
+* RETURN RATIO
+let voltage_gain = 1/{$first_run}.series_node - 1
+let current_gain = -shunt_current/(shunt_current + 1)
+let loop = (voltage_gain*current_gain - 1)/(voltage_gain + current_gain + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let ugb_hz = -1
+let phase_at_ugb = 0
+meas ac ugb_hz when loop_db=0 fall=1
+meas ac phase_at_ugb find loop_phase when loop_db=0 fall=1
+meas ac loop_dc_db find loop_db at=100
+if ugb_hz > 0
+  let pm_deg = 180 + phase_at_ugb
+  echo "pm_deg = $&pm_deg"
+  echo "ugb_hz = $&ugb_hz"
+  echo "loop_dc_db = $&loop_dc_db"
+else
+  echo "loop gain crossing not found"
+  quit 1
+end
+.endc
+.end

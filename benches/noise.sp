@@ -1,0 +1,27 @@
+goanna-bridge input-referred noise bench
+.include cells/goanna_bridge.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* SOURCE AND LOAD
+VSIG sig vcms dc 0 ac 1
+RSIG sig in 10k
+CLOAD out 0 1p
+
+XDUT vdd 0 ibias vcm in out goanna_bridge
+
+.option method=gear reltol=1e-4
+.control
+noise v(out) vsig dec 20 100 5k
+setplot noise2
+let in_uvrms = 1e6*inoise_total
+let out_uvrms = 1e6*onoise_total
+echo "in_uvrms = $&in_uvrms"
+echo "out_uvrms = $&out_uvrms"
+print all
+.endc
+.end

@@ -1,0 +1,37 @@
+goanna-bridge idle power bench
+.include cells/goanna_bridge.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* IDLE INPUT AND LOAD
+VSIG sig vcms dc 0
+RSIG sig in 10k
+CLOAD out 0 1p
+
+XDUT vdd 0 ibias vcm in out goanna_bridge
+
+.option method=gear reltol=1e-4
+.control
+save vdd vcms i(vdd) i(vcms)
+tran 10u 4m
+let p_supply = -v(vdd)*i(vdd)
+let p_mid = -v(vcms)*i(vcms)
+let p_supply_avg = -1
+let p_mid_avg = 0
+meas tran p_supply_avg avg p_supply from=3m to=4m
+meas tran p_mid_avg avg p_mid from=3m to=4m
+if p_supply_avg > 0
+  let power_uw = 1e6*abs(p_supply_avg + p_mid_avg)
+  let supply_ua = 1e6*p_supply_avg/v(vdd)[length(v(vdd))-1]
+  echo "power_uw = $&power_uw"
+  echo "supply_ua = $&supply_ua"
+else
+  echo "power: supply current measure failed"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+goanna-bridge start-up bench
+.include cells/goanna_bridge.spice
+
+* 10 US RAMP ON SUPPLY, MID-RAIL AND BIAS CURRENT
+* The dc values give the settled point for op, the ramps drive tran.
+VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+VCMS vcms 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+RCM vcms vcm 1k
+IB vdd ibias dc 200n pwl(0 0 10u 200n)
+
+* IDLE INPUT AND LOAD
+VSIG sig vcms dc 0
+RSIG sig in 10k
+CLOAD out 0 1p
+
+XDUT vdd 0 ibias vcm in out goanna_bridge
+
+.option method=gear reltol=1e-4
+.control
+save xdut.grep xdut.gpair
+op
+let grep_final = v(xdut.grep)
+let gpair_final = v(xdut.gpair)
+set settled = $curplot
+tran 1u 5m
+let grep_5ms = -1
+let gpair_5ms = -1
+meas tran grep_5ms find v(xdut.grep) at=5m
+meas tran gpair_5ms find v(xdut.gpair) at=5m
+if (grep_5ms >= 0) & (gpair_5ms >= 0)
+  let grep_error_mv = 1000*abs(grep_5ms - {$settled}.grep_final)
+  let gpair_error_mv = 1000*abs(gpair_5ms - {$settled}.gpair_final)
+  let vg_error_mv = grep_error_mv
+  if gpair_error_mv > grep_error_mv
+    let vg_error_mv = gpair_error_mv
+  end
+  echo "vg_error_mv = $&vg_error_mv"
+  echo "grep_error_mv = $&grep_error_mv"
+  echo "gpair_error_mv = $&gpair_error_mv"
+else
+  echo "startup: gate voltage measure failed"
+  quit 1
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+goanna-bridge distortion bench
+.include cells/goanna_bridge.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* 200 HZ, AMPLITUDE SET BELOW FOR 200 MVPP OUT
+VSIG sig vcms dc 0 ac 1 sin(0 10m 200)
+RSIG sig in 10k
+CLOAD out 0 1p
+
+XDUT vdd 0 ibias vcm in out goanna_bridge
+
+.option method=gear reltol=1e-4
+.control
+save in out
+
+* AMPLITUDE FROM THE SMALL-SIGNAL GAIN AT 200 HZ
+ac lin 1 200 200
+let gain_200 = mag(v(out))
+let amplitude = 0.1/gain_200
+alter @vsig[sin] = [ 0 $&amplitude 200 ]
+
+* FIVE PERIODS TO SETTLE, TWO ANALYSED
+tran 1u 25m
+let period = 5m
+let t_start = 15m
+let t_stop = 25m
+let fundamental = 0
+let harmonic_power = 0
+let k = 1
+while k <= 9
+  let wave_cos = v(out)*cos(2*pi*200*k*time)
+  let wave_sin = v(out)*sin(2*pi*200*k*time)
+  let a_k = -1
+  let b_k = -1
+  meas tran a_k integ wave_cos from=15m to=25m
+  meas tran b_k integ wave_sin from=15m to=25m
+  let amp_k = (2/(t_stop - t_start))*sqrt(a_k^2 + b_k^2)
+  if k = 1
+    let fundamental = amp_k
+  else
+    let harmonic_power = harmonic_power + amp_k^2
+  end
+  let k = k + 1
+end
+let out_pp = -1
+meas tran out_pp pp v(out) from=15m to=25m
+if (fundamental > 0) & (out_pp > 0)
+  let thd_pct = 100*sqrt(harmonic_power)/fundamental
+  let vout_pp_mv = 1000*out_pp
+  echo "thd_pct = $&thd_pct"
+  echo "vout_pp_mv = $&vout_pp_mv"
+else
+  echo "thd: harmonic measure failed"
+  quit 1
+end
+.endc
+.end

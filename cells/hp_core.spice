@@ -1,0 +1,144 @@
+.subckt hp_core VDD VSS IBIAS VCM IN X VD VR VCTL GREP GPAIR IB_OTA IB_BUF IB_GAIN
+
+* SIZES
+.param wmir=2u lmir=4u         ; mirror unit, weak inversion at Ib/11, 8 um2 for the 1:121 match
+.param wcas=10u lcas=1u        ; cascode half of each unit, S 20 times the mirror half
+.param wres=1u lres=10u        ; resistor and replica unit segment
+.param wfol=1u lfol=10u        ; follower segment, three in series
+.param wsnk=0.3u lsnk=10u      ; sink segment, four in series, W/L 1/133 lifts VCTL to 0.2 V at fast
+.param wref=0.5u lref=63u      ; Rref segment, four in series, about 131 kOhm in all for f_low 90 Hz at tt
+
+* IB DIODE, ELEVEN SELF-CASCODED UNITS IN PARALLEL
+XMIT1 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT2 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT3 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT4 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT5 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT6 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT7 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT8 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT9 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT10 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT11 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIB1 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB2 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB3 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB4 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB5 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB6 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB7 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB8 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB9 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB10 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMIB11 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+
+* REFERENCE, 1:1 COPY OF IB INTO RREF
+XMVT1 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT2 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT3 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT4 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT5 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT6 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT7 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT8 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT9 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT10 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT11 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVB1 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB2 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB3 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB4 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB5 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB6 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB7 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB8 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB9 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB10 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMVB11 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+
+XRF1 VCM RF1 VSS rppd w={wref} l={lref}
+XRF2 RF1 RF2 VSS rppd w={wref} l={lref}
+XRF3 RF2 RF3 VSS rppd w={wref} l={lref}
+XRF4 RF3 VR VSS rppd w={wref} l={lref}
+
+* REPLICA SINK, ELEVEN UNITS IN SERIES FOR IB/121
+XMKT1 VD IBIAS K1 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB1 K1 IBIAS K2 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT2 K2 IBIAS K3 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB2 K3 IBIAS K4 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT3 K4 IBIAS K5 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB3 K5 IBIAS K6 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT4 K6 IBIAS K7 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB4 K7 IBIAS K8 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT5 K8 IBIAS K9 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB5 K9 IBIAS K10 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT6 K10 IBIAS K11 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB6 K11 IBIAS K12 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT7 K12 IBIAS K13 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB7 K13 IBIAS K14 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT8 K14 IBIAS K15 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB8 K15 IBIAS K16 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT9 K16 IBIAS K17 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB9 K17 IBIAS K18 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT10 K18 IBIAS K19 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB10 K19 IBIAS K20 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMKT11 K20 IBIAS K21 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKB11 K21 IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+
+* REPLICA, FOUR UNITS IN PARALLEL
+XMP1A VD GREP P1A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP1B P1A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP2A VD GREP P2A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP2B P2A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP3A VD GREP P3A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP3B P3A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP4A VD GREP P4A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP4B P4A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+
+* BALANCED PAIR, SHARED WELL ON M
+XMAA X GPAIR PAA M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMAB PAA GPAIR M M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMBA M GPAIR PBA M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMBB PBA GPAIR VCM M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+
+* FOLLOWERS
+XMFR1 VDD VCM FR1 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFR2 FR1 VCM FR2 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFR3 FR2 VCM GREP VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFP1 VDD M FP1 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFP2 FP1 M FP2 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFP3 FP2 M GPAIR VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+
+* SINKS ON THE LOOP CONTROL
+XMSR1 GREP VCTL SR1 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSR2 SR1 VCTL SR2 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSR3 SR2 VCTL SR3 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSR4 SR3 VCTL VSS VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSP1 GPAIR VCTF SP1 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSP2 SP1 VCTF SP2 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSP3 SP2 VCTF SP3 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSP4 SP3 VCTF VSS VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+
+* PAIR SINK LOW-PASS
+XRC VCTL VCTF VSS rhigh w=0.5u l=100u
+XCC VCTF VSS cap_cmim w=20u l=20u
+
+* BIAS COPIES FOR THE AMPLIFIERS
+XMBT1 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMBT2 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMBB1 AB IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
+XMBB2 AB IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
+XMGT1 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMGT2 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMGB1 AG IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
+XMGB2 AG IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
+XMOT IB_OTA IBIAS AO VSS sg13_lv_nmos w=5u l={lcas} as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)}
+XMOB AO IBIAS VSS VSS sg13_lv_nmos w=1u l={lmir} as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
+
+* HIGH-PASS CAPACITOR, TOP PLATE ON X
+XCH1 X IN cap_cmim w=57.7u l=57.7u
+XCH2 X IN cap_cmim w=57.7u l=57.7u
+XCH3 X IN cap_cmim w=57.7u l=57.7u
+XCH4 X IN cap_cmim w=57.7u l=57.7u
+
+.ends hp_core

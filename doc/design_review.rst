@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was reviewed against the specification and the locked limits before any design work, by working
+concrete cases through it at the worst corner. Each finding below held, and the plan was changed. None of them
+eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Kind ``models`` runs no DRC, LVS or extraction, so the high-pass corner on the extracted layout and the
+       layout fault (pair well tied to VCM) could never be judged.
+     - blocks hp_corner
+     - hp_core, once drawn, gets its own ``analog`` configuration with one row on the extracted netlist, and the
+       models configuration takes its layout key.
+     - not built yet (``signoff/pending``)
+   * - 2
+     - f_high budgeted as the bare Rf*Cf pole. Above the pole Cf takes the feedback factor towards 1, so the
+       op-amp adds (G - 1)/(2 pi GBW): 4.9 kHz at slow with GBW 0.75 MHz, 12.1 kHz at fast with an ideal op-amp.
+     - blocks hf_corner
+     - Pole at 7.6 kHz with typical passives at 27 C, gain_stage GBW held to 0.75 to 1.5 MHz, compensated for
+       unity feedback into 1 pF.
+     - response.f_high_hz, gain_pm
+   * - 3
+     - The noise sum had no flicker line. With the PSP flicker of about 0.7 uV/sqrt(Hz) at 1 kHz for 1 um2, a
+       10 um2 input pair alone adds about 22 uV.
+     - blocks noise
+     - Flicker lines for both op-amps, input devices of 200 to 300 um2 in units of at most 10 x 10 um, long-L
+       load mirrors at low gm/ID.
+     - noise.in_uvrms at 50 C, with the largest contributors printed
+   * - 4
+     - At slow the replica needs 60 to 80 mV more gate drive while VCM falls 60 mV, which can push the follower
+       sinks into triode and drop the follower gain to 0.5, raising THD to 0.9 %.
+     - degrades THD
+     - Unit W/L for a small replica |VGS| at tt, GREP at least 0.1 V at slow, follower current at least 16 nA
+       at tt and 6 nA at every corner.
+     - thd.thd_pct at slow, response.grep_v
+   * - 5
+     - f_low budgeted as 1/(2 pi R C), but the bench reads it 3 dB below the 1 kHz gain, 3 to 5 % lower; wcs
+       passives at 50 C fall under the 80 Hz stretch bound.
+     - degrades margin
+     - R_eq set in design (through Rref) so that the measured f_low is 100 Hz at tt, C_hp kept at 20 pF; the
+       crossings include wcs at 50 C and bcs at 10 C.
+     - response.f_low_hz; crossing runs (not built yet)
+   * - 6
+     - Loop compensation placed at VCTL, which carries the non-dominant pole of a two-stage Miller OTA; at 50 nA
+       per side the loop would need Cc near 35 pF.
+     - degrades loop_pm
+     - Unity gain set by gm1/(2 pi Cc) with the first stage at a few nA per side, Cc at most 5 pF, stability
+       judged at slow and settling at fast.
+     - loop_pm, startup
+   * - 7
+     - A 3 uV thermal share for the gain stage needs about 0.6 uA per input device, more than its 1.6 uA budget.
+     - degrades noise margin
+     - gain_stage at 2.0 uA, total 4.4 uA.
+     - power.power_uw, noise.in_uvrms
+   * - 8
+     - The resistor noise at fast used 20 pF, but C_hp is 18 pF with bcs passives (13.4 uV, not 12.7 uV).
+     - cosmetic
+     - Noise sum corrected.
+     - noise.in_uvrms at fast
+   * - 9
+     - The copy of Ib into Rref is drawn from VCM, so a power bench that counts only VDD misses it.
+     - cosmetic
+     - The power bench counts every source's current times its voltage.
+     - power.power_uw
