@@ -16,12 +16,13 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 
 .option method=gear reltol=1e-4
 .control
-noise v(out) vsig dec 20 100 5k
+* The trailing 1 keeps every device's integrated share in the noise2 plot.
+noise v(out) vsig dec 20 100 5k 1
 setplot noise2
 let in_uvrms = 1e6*inoise_total
 let out_uvrms = 1e6*onoise_total
 echo "in_uvrms = $&in_uvrms"
 echo "out_uvrms = $&out_uvrms"
-print all
+print all > noise_shares.txt
 .endc
 .end

@@ -1,15 +1,15 @@
 .subckt hp_core VDD VSS IBIAS VCM IN X VD VR VCTL GREP GPAIR IB_OTA IB_BUF IB_GAIN
 
 * SIZES
-.param wmir=2u lmir=4u         ; mirror unit, weak inversion at Ib/11, 8 um2 for the 1:121 match
+.param wmir=2u lmir=4u         ; mirror unit, 18 nA at VGS 0.13 V in weak inversion, 8 um2 for the 1:121 match
 .param wcas=10u lcas=1u        ; cascode half of each unit, S 20 times the mirror half
-.param wres=1u lres=10u        ; resistor and replica unit segment
-.param wfol=1u lfol=10u        ; follower segment, three in series
+.param wres=1u lres=10u        ; resistor and replica segment, two per unit, 0.41 nA per unit at |VGS| 0.26 V tt, 0.33 V slow
+.param wfol=1u lfol=10u        ; follower segment, three in series, VGS equals the replica's |VGS| at 16 nA tt
 .param wsnk=0.3u lsnk=10u      ; sink segment, four in series, W/L 1/133 lifts VCTL to 0.2 V at fast
 .param wref=0.5u lref=63u      ; Rref segment, four in series, about 131 kOhm in all for f_low 90 Hz at tt
 
 * IB DIODE, ELEVEN SELF-CASCODED UNITS IN PARALLEL
-XMIT1 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMIT1 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; wide half holds the drain of the 2/4 half near the diode's
 XMIT2 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMIT3 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMIT4 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
@@ -33,7 +33,7 @@ XMIB10 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*
 XMIB11 AI IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 
 * REFERENCE, 1:1 COPY OF IB INTO RREF
-XMVT1 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMVT1 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; same composite as the diode, VR at 0.57 V
 XMVT2 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMVT3 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMVT4 VR IBIAS AV VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
@@ -56,13 +56,13 @@ XMVB9 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0
 XMVB10 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 XMVB11 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 
-XRF1 VCM RF1 VSS rppd w={wref} l={lref}
+XRF1 VCM RF1 VSS rppd w={wref} l={lref}    ; rppd, 0.5 um wide for area, 131 kOhm with the three below
 XRF2 RF1 RF2 VSS rppd w={wref} l={lref}
 XRF3 RF2 RF3 VSS rppd w={wref} l={lref}
 XRF4 RF3 VR VSS rppd w={wref} l={lref}
 
 * REPLICA SINK, ELEVEN UNITS IN SERIES FOR IB/121
-XMKT1 VD IBIAS K1 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMKT1 VD IBIAS K1 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; eleven composites in series, Ib/121 into the replica
 XMKB1 K1 IBIAS K2 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 XMKT2 K2 IBIAS K3 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMKB2 K3 IBIAS K4 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
@@ -86,7 +86,7 @@ XMKT11 K20 IBIAS K21 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas
 XMKB11 K21 IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 
 * REPLICA, FOUR UNITS IN PARALLEL
-XMP1A VD GREP P1A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMP1A VD GREP P1A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}    ; four units in parallel, S = 4
 XMP1B P1A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
 XMP2A VD GREP P2A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
 XMP2B P2A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
@@ -96,21 +96,21 @@ XMP4A VD GREP P4A VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.
 XMP4B P4A GREP VCM VCM sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
 
 * BALANCED PAIR, SHARED WELL ON M
-XMAA X GPAIR PAA M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
+XMAA X GPAIR PAA M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}    ; one unit X to M, one unit M to VCM, well on M
 XMAB PAA GPAIR M M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
 XMBA M GPAIR PBA M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
 XMBB PBA GPAIR VCM M sg13_lv_pmos w={wres} l={lres} as={wres*0.34u} ad={wres*0.34u} ps={2*(wres+0.34u)} pd={2*(wres+0.34u)}
 
 * FOLLOWERS
-XMFR1 VDD VCM FR1 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFR1 VDD VCM FR1 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}    ; gate on VCM, matched to the pair follower
 XMFR2 FR1 VCM FR2 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
 XMFR3 FR2 VCM GREP VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
-XMFP1 VDD M FP1 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
+XMFP1 VDD M FP1 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}    ; gate on M, so the pair's gate-to-well voltage holds
 XMFP2 FP1 M FP2 VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
 XMFP3 FP2 M GPAIR VSS sg13_lv_nmos w={wfol} l={lfol} as={wfol*0.34u} ad={wfol*0.34u} ps={2*(wfol+0.34u)} pd={2*(wfol+0.34u)}
 
 * SINKS ON THE LOOP CONTROL
-XMSR1 GREP VCTL SR1 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
+XMSR1 GREP VCTL SR1 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}    ; W/L 1/133 puts VCTL at 0.2 to 0.42 V over the corners
 XMSR2 SR1 VCTL SR2 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
 XMSR3 SR2 VCTL SR3 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
 XMSR4 SR3 VCTL VSS VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
@@ -120,25 +120,77 @@ XMSP3 SP2 VCTF SP3 VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0
 XMSP4 SP3 VCTF VSS VSS sg13_lv_nmos w={wsnk} l={lsnk} as={wsnk*0.34u} ad={wsnk*0.34u} ps={2*(wsnk+0.34u)} pd={2*(wsnk+0.34u)}
 
 * PAIR SINK LOW-PASS
-XRC VCTL VCTF VSS rhigh w=0.5u l=100u
+XRC VCTL VCTF VSS rhigh w=0.5u l=100u    ; 0.3 MOhm rhigh with 0.6 pF, 0.2 us, settles well inside 5 ms
 XCC VCTF VSS cap_cmim w=20u l=20u
 
 * BIAS COPIES FOR THE AMPLIFIERS
-XMBT1 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMBT1 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; two wide halves over two 4.2/4 halves give 100 nA at 0.84 V drain
 XMBT2 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMBB1 AB IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
 XMBB2 AB IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
-XMGT1 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMGT1 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; same as the buffer copy
 XMGT2 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMGB1 AG IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
 XMGB2 AG IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
-XMOT IB_OTA IBIAS AO VSS sg13_lv_nmos w=5u l={lcas} as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)}
+XMOT IB_OTA IBIAS AO VSS sg13_lv_nmos w=5u l={lcas} as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)}    ; half unit, 9 nA for the loop amplifier
 XMOB AO IBIAS VSS VSS sg13_lv_nmos w=1u l={lmir} as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
 
 * HIGH-PASS CAPACITOR, TOP PLATE ON X
-XCH1 X IN cap_cmim w=57.7u l=57.7u
+XCH1 X IN cap_cmim w=57.7u l=57.7u    ; four 5 pF units, 20 pF in all
 XCH2 X IN cap_cmim w=57.7u l=57.7u
 XCH3 X IN cap_cmim w=57.7u l=57.7u
 XCH4 X IN cap_cmim w=57.7u l=57.7u
+
+* WIRE LOADS
+CW_IBIAS IBIAS VSS 5f
+CW_AI AI VSS 3f
+CW_AV AV VSS 3f
+CW_RF1 RF1 VSS 1f
+CW_RF2 RF2 VSS 1f
+CW_RF3 RF3 VSS 1f
+CW_P1A P1A VSS 1f
+CW_P2A P2A VSS 1f
+CW_P3A P3A VSS 1f
+CW_P4A P4A VSS 1f
+CW_PAA PAA VSS 1f
+CW_PBA PBA VSS 1f
+CW_M M VSS 3f
+CW_GREP GREP VSS 3f
+CW_GPAIR GPAIR VSS 3f
+CW_FR1 FR1 VSS 1f
+CW_FR2 FR2 VSS 1f
+CW_FP1 FP1 VSS 1f
+CW_FP2 FP2 VSS 1f
+CW_SR1 SR1 VSS 1f
+CW_SR2 SR2 VSS 1f
+CW_SR3 SR3 VSS 1f
+CW_SP1 SP1 VSS 1f
+CW_SP2 SP2 VSS 1f
+CW_SP3 SP3 VSS 1f
+CW_VCTF VCTF VSS 2f
+CW_AB AB VSS 2f
+CW_AG AG VSS 2f
+CW_AO AO VSS 1f
+CW_K1 K1 VSS 1f
+CW_K2 K2 VSS 1f
+CW_K3 K3 VSS 1f
+CW_K4 K4 VSS 1f
+CW_K5 K5 VSS 1f
+CW_K6 K6 VSS 1f
+CW_K7 K7 VSS 1f
+CW_K8 K8 VSS 1f
+CW_K9 K9 VSS 1f
+CW_K10 K10 VSS 1f
+CW_K11 K11 VSS 1f
+CW_K12 K12 VSS 1f
+CW_K13 K13 VSS 1f
+CW_K14 K14 VSS 1f
+CW_K15 K15 VSS 1f
+CW_K16 K16 VSS 1f
+CW_K17 K17 VSS 1f
+CW_K18 K18 VSS 1f
+CW_K19 K19 VSS 1f
+CW_K20 K20 VSS 1f
+CW_K21 K21 VSS 1f
 
 .ends hp_core

@@ -71,3 +71,35 @@ eases a limit.
      - cosmetic
      - The power bench counts every source's current times its voltage.
      - power.power_uw
+
+A second reading of the plan added three cases. Each held, and each is now a row, a rule or an open item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The loop amplifier is a separate cell that the drawing of hp_core leaves out, so no DRC, LVS or extraction
+       covers the amplifier that sets the resistor, and an extracted hp_core alone has nothing to drive VCTL.
+     - blocks hp_corner on the extracted layout
+     - loop_ota is drawn in the same script as hp_core and the extracted loop is closed with the extracted
+       amplifier in both configurations.
+     - not built yet (``signoff/pending``, hp_core_layout)
+   * - 11
+     - The pair's gate settles apart from the replica's, through its own follower and the RC low-pass on its
+       sink, so a start-up figure taken on GREP alone can pass while the resistor is still far from its value.
+     - hides a start-up failure
+     - GPAIR is a port of hp_core, the low-pass is 0.3 MOhm by 0.6 pF, and vg_error_mv is the larger of the two
+       gate errors. At tt the pair gate is the slower one (0.51 mV against 0.005 mV at 5 ms).
+     - startup.vg_error_mv
+   * - 12
+     - vg_error_mv and fc_error_pct have only an upper limit, so a signed error below zero would pass.
+     - hides a failure
+     - vg_error_mv is an absolute value. fc_error_pct is defined as the absolute relative error, with tests on a
+       prediction too low and one too high.
+     - startup.vg_error_mv; the model (not built yet)
