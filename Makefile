@@ -6,7 +6,7 @@ BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all lock tables test sim typical signoff check clean
+.PHONY: all lock tables tables-update test sim typical signoff check clean
 
 all: tables typical
 
@@ -14,8 +14,12 @@ all: tables typical
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
+# committed tables are compared with these by the sign-off run
 tables:
-	$(PYTHON) gmid/build_tables.py
+	$(PYTHON) gmid/build_tables.py --tables build/gmid/tables
+
+tables-update: tables
+	cp build/gmid/tables/*.csv gmid/tables/
 
 test:
 	$(PYTHON) -m pytest -q tests

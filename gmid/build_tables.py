@@ -28,8 +28,7 @@ VDS_V = (0.3, 0.6)
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.005
 VDS_STEP_V = 0.01
-NOISE_LOW_HZ = 100.0
-NOISE_HIGH_HZ = 1000.0
+FLICKER_HZ = 1000.0
 DIFFUSION_UM = 0.34
 MAX_JOBS = 2
 
@@ -61,12 +60,11 @@ def gm_over_id(vgs, current):
     return CubicSpline(vgs, np.log(current))(vgs, 1)
 
 
-def flicker_density_at_high(density_low, density_high, low_hz=NOISE_LOW_HZ, high_hz=NOISE_HIGH_HZ):
-    # S(f) = A/f + B, so two frequencies separate the 1/f part from the white floor
-    power_low = np.asarray(density_low, dtype=float) ** 2
-    power_high = np.asarray(density_high, dtype=float) ** 2
-    flicker_power = (power_low - power_high) / (high_hz / low_hz - 1.0)
-    return np.sqrt(np.clip(flicker_power, 0.0, None))
+def input_noise(flicker_at_1hz, white, gm, frequency=FLICKER_HZ):
+    # the PSP flicker exponent (ef) is 1 in both lv models
+    flicker = np.sqrt(np.asarray(flicker_at_1hz, dtype=float) / frequency) / gm
+    total = np.sqrt(np.asarray(flicker_at_1hz, dtype=float) / frequency + np.asarray(white, dtype=float)) / gm
+    return flicker, total
 
 
 # RAW FILES
@@ -88,21 +86,11 @@ def read_dc_sweeps(path, expected_vds):
     return sweeps
 
 
-def read_noise_steps(path, vgs_values):
-    plots = rawfile.read(path)
-    if len(plots) != len(vgs_values):
-        raise SweepError(f"{path}: {len(plots)} noise plots, expected {len(vgs_values)}")
-    low, high = [], []
-    for plot in plots:
-        if plot.name != "Noise Spectral Density Curves":
-            raise SweepError(f"{path}: plot {plot.name!r} is not a noise spectrum")
-        frequency = np.real(plot["frequency"])
-        if not np.allclose(frequency, [NOISE_LOW_HZ, NOISE_HIGH_HZ]):
-            raise SweepError(f"{path}: noise frequencies {frequency}")
-        density = np.real(plot["inoise_spectrum"])
-        low.append(density[0])
-        high.append(density[1])
-    return np.array(low), np.array(high)
+def device_vector(path, plot, parameter):
+    names = [name for name in plot.vectors if name.endswith(f"[{parameter}])") or name.endswith(f"[{parameter}]")]
+    if len(names) != 1:
+        raise SweepError(f"{path}: expected one vector for {parameter}, found {names}")
+    return np.abs(plot[names[0]])
 
 
 # DECKS
@@ -116,14 +104,6 @@ def write_deck(folder, template, device, corner, length_um, vds):
     section, temperature = CORNERS[corner]
     sign = DEVICES[device]
     tag = f"{device}_{corner}_l{length_um:g}_vds{vds:g}"
-    noise_steps = []
-    for vgs in vgs_grid():
-        noise_steps += [
-            f"alter vg dc = {sign * vgs:.4f}",
-            f"noise v(sense) vg lin 2 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
-            f"write {tag}_noise.raw noise1.all",
-            "destroy all",
-        ]
     deck = template.substitute(
         device=device,
         corner=corner,
@@ -142,10 +122,8 @@ def write_deck(folder, template, device, corner, length_um, vds):
         vgs_stop=f"{sign * VGS_STOP_V:g}",
         vgs_step=f"{sign * VGS_STEP_V:g}",
         tag=tag,
-        noise_steps="\n".join(noise_steps),
     )
-    # appendwrite adds to whatever is there, so old raw files must go first
-    for suffix in ("_dc.raw", "_noise.raw", ".log"):
+    for suffix in ("_dc.raw", ".log"):
         (folder / f"{tag}{suffix}").unlink(missing_ok=True)
     (folder / f"{tag}.sp").write_text(deck)
     return tag
@@ -172,7 +150,9 @@ def run_deck(folder, tag):
 
 def table_rows(folder, tag, length_um, vds):
     vgs_values = vgs_grid()
-    sweeps = read_dc_sweeps(folder / f"{tag}_dc.raw", (vds, vds - VDS_STEP_V, vds + VDS_STEP_V))
+    path = folder / f"{tag}_dc.raw"
+    sweeps = read_dc_sweeps(path, (vds, vds - VDS_STEP_V, vds + VDS_STEP_V))
+    plot = rawfile.read(path)[0]
     (vgs, current), (_, current_low), (_, current_high) = sweeps
     if len(vgs) != len(vgs_values) or not np.allclose(vgs, vgs_values, atol=1e-9):
         raise SweepError(f"{tag}: gate sweep does not match the grid")
@@ -180,14 +160,13 @@ def table_rows(folder, tag, length_um, vds):
     ratio = gm_over_id(vgs, current)
     gm = ratio * current
     gds = (current_high - current_low) / (2 * VDS_STEP_V)
-    density_low, density_high = read_noise_steps(folder / f"{tag}_noise.raw", vgs_values)
-    flicker = flicker_density_at_high(density_low, density_high)
+    flicker, total = input_noise(device_vector(path, plot, "sfl"), device_vector(path, plot, "sid"), gm)
     area_um2 = WIDTH_UM * length_um
 
     return np.column_stack([
         np.full_like(vgs, length_um), np.full_like(vgs, WIDTH_UM), np.full_like(vgs, vds), vgs, current,
         ratio, current * length_um / WIDTH_UM, gm, gds, gm / gds,
-        flicker * np.sqrt(area_um2), density_high,
+        flicker * np.sqrt(area_um2), total,
     ])
 
 

@@ -174,15 +174,6 @@ def _parse_value(text, is_complex, path):
         raise RawFileError(f"{path}: bad value {text!r}") from None
 
 
-def _data_line(data, position, path):
-    if data.find(b"\n", position) >= 0:
-        return _next_line(data, position, path)
-    try:
-        return data[position:].decode("ascii"), len(data)
-    except UnicodeDecodeError:
-        raise RawFileError(f"{path}: non-ascii data at byte {position}") from None
-
-
 def _read_ascii(data, position, variable_count, point_count, is_complex, path):
     table = np.empty((point_count, variable_count), dtype=complex if is_complex else float)
     for point in range(point_count):
@@ -190,7 +181,7 @@ def _read_ascii(data, position, variable_count, point_count, is_complex, path):
         while column < variable_count:
             if position >= len(data):
                 raise RawFileError(f"{path}: ascii data cut at point {point} of {point_count}")
-            line, position = _data_line(data, position, path)
+            line, position = _next_line(data, position, path)
             if not line.strip():
                 continue
             fields = line.split()
@@ -205,9 +196,11 @@ def _read_ascii(data, position, variable_count, point_count, is_complex, path):
             table[point, column] = _parse_value(value, is_complex, path)
             column += 1
 
-    # skip the blank lines before the next plot
+    # a last line without its newline may be a number cut short, so it is refused
     while position < len(data) and not data.startswith(b"Title:", position):
-        line, position = _data_line(data, position, path)
+        if not data[position:].strip():
+            return table, len(data)
+        line, position = _next_line(data, position, path)
         if line.strip():
             raise RawFileError(f"{path}: data beyond the {point_count} points in header: {line!r}")
     return table, position
