@@ -31,7 +31,7 @@ CW_XB xb 0 5f
 CW_FB fb 0 3f
 CW_OUT out 0 5f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
 op
 ac dec 50 100 100meg

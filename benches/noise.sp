@@ -14,8 +14,15 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
+op
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+if loop_error_mv > 1
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+  quit 1
+end
+
 * The trailing 1 keeps every device's integrated share in the noise2 plot.
 noise v(out) vsig dec 20 100 5k 1
 setplot noise2

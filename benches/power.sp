@@ -14,7 +14,7 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
 save vdd vcms i(vdd) i(vcms)
 tran 10u 4m

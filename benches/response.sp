@@ -14,10 +14,15 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
-save out xdut.grep xdut.gpair xdut.x
+save out xdut.grep xdut.gpair xdut.x xdut.vd xdut.vr
 op
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+if loop_error_mv > 1
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+  quit 1
+end
 let grep_v = v(xdut.grep)
 echo "grep_v = $&grep_v"
 ac dec 50 1 100k
