@@ -54,12 +54,12 @@ let ugb_hz = -1
 let phase_at_ugb = 0
 meas ac ugb_hz when loop_db=0 fall=1
 meas ac phase_at_ugb find loop_phase when loop_db=0 fall=1
-meas ac loop_dc_db find loop_db at=0.1
+meas ac loop_start_db find loop_db at=0.1
 if ugb_hz > 0
   let pm_deg = 180 + phase_at_ugb
   echo "pm_deg = $&pm_deg"
   echo "ugb_hz = $&ugb_hz"
-  echo "loop_dc_db = $&loop_dc_db"
+  echo "loop_start_db = $&loop_start_db"
 else
   echo "loop gain crossing not found"
   quit 1

@@ -100,9 +100,11 @@ XM7E OUT IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * COMPENSATION
 * The nulling resistor is rppd because the 25 % corner spread of rhigh moves the zero off the output pole.
+* Rz sits just above 1/gm2 of XM6. At 310 kOhm the zero lifted the loop gain into a plateau and the
+* follower crossed at 850 kHz at slow with 43 deg; below about 220 kOhm the zero moves to the right half-plane.
 * Cc is large because the first-stage gm has nearly doubled and unity gain must stay below the load
 * mirror pole near 1 MHz.
-XRZ STAGE1 COMP VSS rppd w=0.5u l=590u b=0    ; 310 kOhm, zero at half the 5 pF output pole
+XRZ STAGE1 COMP VSS rppd w=0.5u l=495u b=0    ; 260 kOhm, set in the whole circuit for the gain stage's light input load
 XCC COMP OUT cap_cmim w=105u l=105u    ; 16.5 pF, unity gain 0.28 MHz at tt
 
 * WIRE LOAD

@@ -1,0 +1,55 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+GAIN = 10.0
+AMPLITUDE = 0.01  # at IN, for 0.1 V of fundamental out
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def measure(tmp_path, law):
+    """The thd bench's own control block on a memoryless stage out = law(v(in))."""
+    deck = (ROOT / "benches" / "thd.sp").read_text()
+    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
+    netlist = f"""known distortion through the thd measurement
+VSIG sig 0 dc 0 ac 1 sin(0 10m 200)
+RSIG sig in 10k
+BSTAGE out 0 v = {law}
+RLOAD out 0 1meg
+{control}
+.end
+"""
+    (tmp_path / "thd.sp").write_text(netlist)
+    run = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", run.stdout, re.M))
+    return run.returncode, {name: float(value) for name, value in figures.items()}
+
+
+def test_third_harmonic(tmp_path):
+    # out = a x + b x^3 has a third harmonic of b A^3 / 4 over a fundamental of a A + 3 b A^3 / 4
+    cubic = 4 * 0.01 * GAIN / AMPLITUDE ** 2
+    third = cubic * AMPLITUDE ** 3 / 4
+    fundamental = GAIN * AMPLITUDE + 3 * third
+    # The cube is written out because ngspice evaluates x^3 of a negative x as |x|^3.
+    returncode, figures = measure(tmp_path, f"{GAIN}*v(in) + {cubic}*v(in)*v(in)*v(in)")
+    assert returncode == 0
+    assert figures["thd_pct"] == pytest.approx(100 * third / fundamental, rel=0.02)
+    assert figures["vout_pp_mv"] == pytest.approx(2000 * fundamental, rel=0.02)
+
+
+def test_second_harmonic(tmp_path):
+    square = 2 * 0.005 * GAIN / AMPLITUDE
+    returncode, figures = measure(tmp_path, f"{GAIN}*v(in) + {square}*v(in)^2")
+    assert returncode == 0
+    assert figures["thd_pct"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_clean_stage_reads_near_zero(tmp_path):
+    returncode, figures = measure(tmp_path, f"{GAIN}*v(in)")
+    assert returncode == 0
+    assert figures["thd_pct"] < 0.01
