@@ -31,9 +31,14 @@ CW_XB xb 0 5f
 CW_FB fb 0 3f
 CW_OUT out 0 5f
 
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
 op
+let loop_error_mv = 1000*abs(v(vd) - v(vr))
+if loop_error_mv > 1
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+  quit 1
+end
 ac dec 50 10 100meg
 let series_node = v(inn)
 set first_run = $curplot

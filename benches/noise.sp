@@ -14,7 +14,7 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
 op
 let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))

@@ -14,7 +14,7 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
 save out xdut.grep xdut.gpair xdut.x xdut.vd xdut.vr
 op

@@ -15,10 +15,15 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save xdut.grep xdut.gpair
+save xdut.grep xdut.gpair xdut.vd xdut.vr
 op
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+if loop_error_mv > 1
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+  quit 1
+end
 let grep_final = v(xdut.grep)
 let gpair_final = v(xdut.gpair)
 set settled = $curplot

@@ -14,9 +14,15 @@ CLOAD out 0 1p
 
 XDUT vdd 0 ibias vcm in out goanna_bridge
 
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save in out
+save in out xdut.vd xdut.vr
+op
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+if loop_error_mv > 1
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+  quit 1
+end
 
 * AMPLITUDE FROM THE SMALL-SIGNAL GAIN AT 200 HZ
 ac lin 1 200 200

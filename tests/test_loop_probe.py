@@ -45,7 +45,7 @@ def control_block(deck):
     return deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
 
 
-def known_loop(bench, gain, tmp_path):
+def known_loop(bench, gain, tmp_path, imbalance=0.0):
     """The bench's own probe and control block around an inverting two-pole loop of known return ratio."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     receiving, driving = probe_nodes(deck)
@@ -58,6 +58,8 @@ EBUF third 0 second 0 1
 RPOLE2 third {driving} 1k
 CPOLE2 {driving} 0 {1 / (2 * math.pi * 1e3 * POLE_2)}
 CIN {receiving} 0 1p
+VREPLICA vd 0 0.5
+VREFERENCE vr 0 {0.5 + imbalance}
 VPROBE {receiving} {driving} dc 0 ac {{vprobe}}
 IPROBE 0 {receiving} dc 0 ac {{iprobe}}
 {control_block(deck)}
@@ -93,3 +95,10 @@ def test_doubled_gain_is_seen(bench, tmp_path):
 def test_no_crossing_fails(bench, tmp_path):
     returncode, figures = known_loop(bench, 0.5, tmp_path)
     assert returncode != 0 or "pm_deg" not in figures
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_unbalanced_loop_fails(bench, tmp_path):
+    returncode, figures = known_loop(bench, GAIN, tmp_path, imbalance=0.02)
+    assert returncode != 0
+    assert "pm_deg" not in figures

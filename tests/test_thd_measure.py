@@ -12,7 +12,7 @@ AMPLITUDE = 0.01  # at IN, for 0.1 V of fundamental out
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def measure(tmp_path, law):
+def measure(tmp_path, law, imbalance=0.0):
     """The thd bench's own control block on a memoryless stage out = law(v(in))."""
     deck = (ROOT / "benches" / "thd.sp").read_text()
     control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
@@ -21,6 +21,11 @@ VSIG sig 0 dc 0 ac 1 sin(0 10m 200)
 RSIG sig in 10k
 BSTAGE out 0 v = {law}
 RLOAD out 0 1meg
+.subckt replica_loop
+VD vd 0 0.5
+VR vr 0 {0.5 + imbalance}
+.ends
+XDUT replica_loop
 {control}
 .end
 """
@@ -53,3 +58,9 @@ def test_clean_stage_reads_near_zero(tmp_path):
     returncode, figures = measure(tmp_path, f"{GAIN}*v(in)")
     assert returncode == 0
     assert figures["thd_pct"] < 0.01
+
+
+def test_unbalanced_loop_fails(tmp_path):
+    returncode, figures = measure(tmp_path, f"{GAIN}*v(in)", imbalance=0.02)
+    assert returncode != 0
+    assert "thd_pct" not in figures

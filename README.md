@@ -35,7 +35,34 @@ conduct close to tanh(v/2UT) and keeps THD low at the 20 mVpp that X carries.
 The buffer's INN and the gain stage's INN and FB are ports so that the loop benches can break each loop at the
 amplifier's inverting input; the top level ties them. GREP and GPAIR are ports for the start-up bench.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Figures from the last whole `signoff run signoff/goanna.toml` (2026-12-23, 5 min on 8 cores), all from the
+schematic netlists with estimated wire loads; no layout is extracted yet. Worst means the corner farthest from the
+limit. The noise row is taken at 50 C on each process corner.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| hp_corner (Hz) | 60 to 160 | 89.5 | 78.3 | 109.6 | met |
+| hp_mismatch (share of 40 in 60 to 160 Hz) | at least 0.95 | 1.0 | 1.0 | 1.0 | met |
+| hf_corner (Hz) | 5000 to 12000 | 7595 | 5372 | 11303 | met |
+| gain_typ (dB) | 19.8 to 20.2 | 19.94 | | | met |
+| gain (dB) | 19.5 to 20.5 | 19.94 | 19.91 | 19.89 | met |
+| thd (%) | at most 1 | 0.121 | 0.151 | 0.223 | met |
+| noise (uVrms, 50 C) | at most 18 | 17.03 | 15.12 | 20.36 | pending at fast |
+| power (uW) | at most 7 | 6.42 | | | met |
+| startup (mV) | at most 2 | 0.86 | 1.61 | 0.34 | met |
+| loop_pm (deg) | at least 50 | 78.7 | 77.8 | 78.1 | met |
+| buffer_pm (deg) | at least 50 | 76.1 | 60.9 | 61.7 | met |
+| gain_pm (deg) | at least 50 | 70.2 | 61.0 | 66.5 | met |
+| model_agreement (%) | at most 10 | | | | pending, model not built |
+| hp_corner_stretch (Hz), stretch | 80 to 125 | 89.5 | 78.3 | 109.6 | missed at slow |
+| hp_mismatch_stretch (Hz), stretch | 70 to 140 | 83.1 to 98.5 | 72.6 to 86.6 | up to 120.3 | met |
+
+At tt the replica loop holds the pair at 85.9 MOhm (a 0.01 Hz impedance run at X in the whole circuit), with
+26.8 mV across Rref. The noise row misses at fast because the pseudo-resistor alone gives about 17.6 uVrms there
+(`doc/notes/pseudo-resistor-noise.md`). Every open item, with its figure and reason, is in `signoff/pending`,
+which CI prints.
 
 ## Set-up on a fresh machine
 

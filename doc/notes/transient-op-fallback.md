@@ -12,6 +12,11 @@ behind 80 MOhm and GOhm impedances.
 
 ## Fix
 
-`itl1=1000` is set for every simulation, both in the sign-off configuration and in each deck. The response and
-noise benches also check that the replica loop is balanced (VD within 1 mV of VR) after the operating point and
-stop with an error otherwise, so that a wrong state can never pass as a figure.
+Raising the Newton limit to `itl1=1000` was not enough: the buffer loop bench at fast still fell back to a
+transient op and reported 73.2 deg at a wrong operating point (VD 12 mV off VR, OUT at 0.38 V). Skipping the
+plain Newton step (`noopiter`) mended that case but broke the slow corner of four other benches. A relative pivot
+tolerance of `pivrel=1e-5` converged every bench at every corner and every mismatch sample without the fallback,
+and gives 61.7 deg for that case. Every simulation now runs with `itl1=1000 pivrel=1e-5`, both in the sign-off
+configuration and in each deck. Every bench also checks after its operating point that the replica loop is
+balanced (VD within 1 mV of VR) and stops with an error otherwise, so that a wrong state can never pass as a
+figure.
