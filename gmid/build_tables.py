@@ -70,7 +70,10 @@ def input_noise(flicker_at_1hz, white, gm, frequency=FLICKER_HZ):
 # RAW FILES
 
 def read_dc_sweeps(path, expected_vds):
-    plots = rawfile.read(path)
+    return dc_sweeps(path, rawfile.read(path), expected_vds)
+
+
+def dc_sweeps(path, plots, expected_vds):
     if len(plots) != len(expected_vds):
         raise SweepError(f"{path}: {len(plots)} plots, expected {len(expected_vds)}")
     sweeps = []
@@ -151,8 +154,9 @@ def run_deck(folder, tag):
 def table_rows(folder, tag, length_um, vds):
     vgs_values = vgs_grid()
     path = folder / f"{tag}_dc.raw"
-    sweeps = read_dc_sweeps(path, (vds, vds - VDS_STEP_V, vds + VDS_STEP_V))
-    plot = rawfile.read(path)[0]
+    plots = rawfile.read(path)
+    sweeps = dc_sweeps(path, plots, (vds, vds - VDS_STEP_V, vds + VDS_STEP_V))
+    plot = plots[0]
     (vgs, current), (_, current_low), (_, current_high) = sweeps
     if len(vgs) != len(vgs_values) or not np.allclose(vgs, vgs_values, atol=1e-9):
         raise SweepError(f"{tag}: gate sweep does not match the grid")

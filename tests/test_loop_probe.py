@@ -1,13 +1,12 @@
 import math
 import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from bench_control import bench_deck, control_block, run_figures
+
 BENCHES = ["loop_pm", "buffer_pm", "gain_pm"]
 
 GAIN = 1000.0
@@ -17,16 +16,15 @@ POLE_2 = 20e3
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
+def loop_gain(gain, frequency):
+    return gain / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2))
+
+
 def expected_margin(gain):
     frequency = np.logspace(0, 7, 200001)
-    loop = gain / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2))
+    loop = loop_gain(gain, frequency)
     crossing = np.argmax(np.abs(loop) < 1)
     return frequency[crossing], 180 + math.degrees(np.angle(loop[crossing]))
-
-
-def loop_gain_db(gain, frequency):
-    loop = gain / ((1 + 1j * frequency / POLE_1) * (1 + 1j * frequency / POLE_2))
-    return 20 * math.log10(abs(loop))
 
 
 def sweep_start(deck):
@@ -41,13 +39,9 @@ def probe_nodes(deck):
     return match.group(1), match.group(2)
 
 
-def control_block(deck):
-    return deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
-
-
 def known_loop(bench, gain, tmp_path, imbalance=0.0):
     """The bench's own probe and control block around an inverting two-pole loop of known return ratio."""
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = bench_deck(bench)
     receiving, driving = probe_nodes(deck)
     netlist = f"""known loop through the {bench} probe
 .param vprobe=1 iprobe=0
@@ -65,11 +59,7 @@ IPROBE 0 {receiving} dc 0 ac {{iprobe}}
 {control_block(deck)}
 .end
 """
-    path = tmp_path / f"{bench}.sp"
-    path.write_text(netlist)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", run.stdout, re.M))
-    return run.returncode, {name: float(value) for name, value in figures.items()}
+    return run_figures(tmp_path, bench, netlist, timeout=120)
 
 
 @pytest.mark.parametrize("bench", BENCHES)
@@ -79,8 +69,8 @@ def test_known_margin(bench, tmp_path):
     assert returncode == 0
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
     assert figures["ugb_hz"] == pytest.approx(crossing, rel=0.02)
-    start = sweep_start((ROOT / "benches" / f"{bench}.sp").read_text())
-    assert figures["loop_start_db"] == pytest.approx(loop_gain_db(GAIN, start), abs=0.1)
+    start = sweep_start(bench_deck(bench))
+    assert figures["loop_start_db"] == pytest.approx(20 * math.log10(abs(loop_gain(GAIN, start))), abs=0.1)
 
 
 @pytest.mark.parametrize("bench", BENCHES)

@@ -1,11 +1,9 @@
-import re
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from bench_control import bench_deck, control_block, run_figures
+
 GAIN = 10.0
 AMPLITUDE = 0.01  # at IN, for 0.1 V of fundamental out
 
@@ -14,8 +12,6 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 
 def measure(tmp_path, law, imbalance=0.0):
     """The thd bench's own control block on a memoryless stage out = law(v(in))."""
-    deck = (ROOT / "benches" / "thd.sp").read_text()
-    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
     netlist = f"""known distortion through the thd measurement
 VSIG sig 0 dc 0 ac 1 sin(0 10m 200)
 RSIG sig in 10k
@@ -26,13 +22,10 @@ VD vd 0 0.5
 VR vr 0 {0.5 + imbalance}
 .ends
 XDUT replica_loop
-{control}
+{control_block(bench_deck("thd"))}
 .end
 """
-    (tmp_path / "thd.sp").write_text(netlist)
-    run = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", run.stdout, re.M))
-    return run.returncode, {name: float(value) for name, value in figures.items()}
+    return run_figures(tmp_path, "thd", netlist, timeout=300)
 
 
 def test_third_harmonic(tmp_path):
