@@ -1,6 +1,6 @@
 # Bias copies running 1.35 to 2.7 times high
 
-The first hp_core used a single 2 um / 4 um NMOS as the mirror unit. At tt the 1:1 copy of Ib into Rref gave
+The first hp_core used a single 2 um / 4 um NMOS as the mirror unit. In an operating-point run of hp_core at tt (schematic, loop closed by a bench-only source) the 1:1 copy of Ib into Rref gave
 26.4 mV less headroom than planned (34.4 mV across Rref instead of about 26 mV), and the buffer's bias copy pulled
 266 nA where 100 nA was meant.
 

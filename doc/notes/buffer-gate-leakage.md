@@ -2,7 +2,7 @@
 
 The plan allowed 2 pA of leakage into X, where the buffer's input gate sits on the 80 MOhm node. The buffer's IN
 gate current is 28 pA at tt, 16 pA at slow and 6.5 pA at fast, and up to 47 pA at ff with 1.08 V and 50 C
-(buffer alone, operating point).
+(schematic, buffer alone in an operating-point deck outside the sign-off run).
 
 ## Cause
 

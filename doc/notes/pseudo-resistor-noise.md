@@ -1,6 +1,6 @@
 # Pseudo-resistor noise above kT/C
 
-The first whole-circuit noise run at tt and 50 C gave 18.6 uVrms against the 18 uVrms limit, and the four PMOS
+The first whole-circuit noise run (schematic, noise bench at tt and 50 C) gave 18.6 uVrms against the 18 uVrms limit, and the four PMOS
 of the balanced pair carried 15.9 uVrms of it. An ideal 80 MOhm resistor against 20 pF gives 11.6 uVrms over
 100 Hz to 5 kHz at 50 C.
 
@@ -20,7 +20,7 @@ C_hp, and C_hp is held at 20 pF, so the only free lever on it is the corner freq
   current, and Rf and Rg at 0.4 times their first values with Cf raised to 24 pF. Their shares fell from 6.4 and
   7.2 uVrms to 5.8 and 4.7 uVrms.
 
-The whole circuit now reads 17.0 uVrms at tt and 50 C. At the fast corner C_hp is 18 pF and f_low near 110 Hz, so
+The whole circuit now reads 17.0 uVrms at tt and 50 C (schematic, sign-off run of 2026-12-23). At the fast corner C_hp is 18 pF and f_low near 110 Hz, so
 the resistor alone gives about 17.6 uVrms and the row is not met there. The gate tunnelling current of the
 buffer's input pair adds shot noise that the 80 MOhm node turns into voltage, which is the buffer's largest term
 at fast.
