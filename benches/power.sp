@@ -16,7 +16,7 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save vdd vcms i(vdd) i(vcms) xdut.vd xdut.vr
+save vdd vcms vcm out i(vdd) i(vcms) xdut.vd xdut.vr
 op
 let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
 if loop_error_mv > 1
@@ -27,16 +27,21 @@ tran 10u 4m
 let p_supply = -v(vdd)*i(vdd)
 let p_mid = -v(vcms)*i(vcms)
 let p_supply_avg = -1
-let p_mid_avg = 0
+let p_mid_avg = 1e3
 meas tran p_supply_avg avg p_supply from=3m to=4m
 meas tran p_mid_avg avg p_mid from=3m to=4m
-if p_supply_avg > 0
-  let power_uw = 1e6*abs(p_supply_avg + p_mid_avg)
+let out_offset = 1
+let out_from_vcm = v(out) - v(vcm)
+meas tran out_offset avg out_from_vcm from=3m to=4m
+if (p_supply_avg > 0) & (abs(p_mid_avg) < 1) & (abs(out_offset) < 1)
+  let power_uw = 1e6*(abs(p_supply_avg) + abs(p_mid_avg))
+  let out_offset_mv = 1000*out_offset
+  echo "out_offset_mv = $&out_offset_mv"
   let supply_ua = 1e6*p_supply_avg/v(vdd)[length(v(vdd))-1]
   echo "power_uw = $&power_uw"
   echo "supply_ua = $&supply_ua"
 else
-  echo "power: supply current measure failed"
+  echo "power: supply current or output offset measure failed"
   quit 1
 end
 .endc

@@ -17,7 +17,7 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save xdut.grep xdut.gpair xdut.vd xdut.vr
+save xdut.grep xdut.gpair xdut.xcore.m xdut.x xdut.vd xdut.vr
 op
 let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
 if loop_error_mv > 1
@@ -26,22 +26,32 @@ if loop_error_mv > 1
 end
 let grep_final = v(xdut.grep)
 let gpair_final = v(xdut.gpair)
+let well_final = v(xdut.gpair) - v(xdut.xcore.m)
+let x_final = v(xdut.x)
 set settled = $curplot
 tran 1u 5m
 let grep_5ms = -1
 let gpair_5ms = -1
+let m_5ms = -1
+let x_5ms = -1
 meas tran grep_5ms find v(xdut.grep) at=5m
 meas tran gpair_5ms find v(xdut.gpair) at=5m
-if (grep_5ms >= 0) & (gpair_5ms >= 0)
+meas tran m_5ms find v(xdut.xcore.m) at=5m
+meas tran x_5ms find v(xdut.x) at=5m
+if (grep_5ms >= 0) & (gpair_5ms >= 0) & (m_5ms >= 0) & (x_5ms >= 0)
   let grep_error_mv = 1000*abs(grep_5ms - {$settled}.grep_final)
+  let gpair_well_error_mv = 1000*abs(gpair_5ms - m_5ms - {$settled}.well_final)
   let gpair_error_mv = 1000*abs(gpair_5ms - {$settled}.gpair_final)
+  let x_error_mv = 1000*abs(x_5ms - {$settled}.x_final)
   let vg_error_mv = grep_error_mv
-  if gpair_error_mv > grep_error_mv
-    let vg_error_mv = gpair_error_mv
+  if gpair_well_error_mv > grep_error_mv
+    let vg_error_mv = gpair_well_error_mv
   end
   echo "vg_error_mv = $&vg_error_mv"
   echo "grep_error_mv = $&grep_error_mv"
+  echo "gpair_well_error_mv = $&gpair_well_error_mv"
   echo "gpair_error_mv = $&gpair_error_mv"
+  echo "x_error_mv = $&x_error_mv"
 else
   echo "startup: gate voltage measure failed"
   quit 1
