@@ -6,7 +6,7 @@ BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all lock tables tables-update test sim typical signoff check clean
+.PHONY: all lock tables tables-update test sim typical signoff check clean rules
 
 all: tables typical
 
@@ -34,6 +34,11 @@ signoff:
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# LU.b and wide-line spacing, measured apart from the kit's deck
+rules:
+	status=0; for cell in hp_core loop_ota; do \
+	  $(PYTHON) layout/rule_check.py build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
 clean:
 	rm -rf build
