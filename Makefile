@@ -1,27 +1,37 @@
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+PACKAGES = numpy scipy pytest matplotlib gdstk klayout
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CONFIG ?= signoff/goanna.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all lock tables tables-update test sim typical signoff check clean rules
+.PHONY: all venv lock tables tables-update test sim typical crossings signoff check clean rules
 
 all: tables typical
+
+# the system Python may refuse pip, so every Python step runs in this environment
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+
+venv: $(PYTHON)
 
 # copy of the locked specification; run by hand, never from CI
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # committed tables are compared with these by the sign-off run
-tables:
+tables: $(PYTHON)
 	$(PYTHON) gmid/build_tables.py --tables build/gmid/tables
 
 tables-update: tables
 	cp build/gmid/tables/*.csv gmid/tables/
 
-test:
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 sim:
@@ -30,13 +40,17 @@ sim:
 typical:
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-signoff:
-	signoff run $(CONFIG)
+# each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
+crossings: $(PYTHON)
+	$(PYTHON) benches/crossings.py
 
-check: test signoff
+signoff:
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test tables layout rules signoff
 
 # LU.b and wide-line spacing, measured apart from the kit's deck
-rules:
+rules: $(PYTHON)
 	status=0; for cell in hp_core loop_ota; do \
 	  $(PYTHON) layout/rule_check.py build/gds/$$cell.gds $$cell || status=1; done; exit $$status
 
