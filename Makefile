@@ -6,7 +6,7 @@ BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all lock tables tables-update test sim typical signoff check clean
+.PHONY: all lock tables tables-update test sim typical layout signoff check clean
 
 all: tables typical
 
@@ -29,6 +29,11 @@ sim:
 
 typical:
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# needs gdstk in $(PYTHON)
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
+	$(PYTHON) layout/draw.py
 
 signoff:
 	signoff run $(CONFIG)

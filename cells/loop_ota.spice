@@ -72,53 +72,4 @@ XM7D OUT IB VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The top plate faces STAGE1 so that the bottom plate's substrate capacitance sits on the driven output.
 XCC STAGE1 OUT cap_cmim w=57u l=57u    ; 4.9 pF
 
-* WIRE LOAD
-Cw_PAIRP1 PAIRP1 VSS 1f
-Cw_PAIRN1 PAIRN1 VSS 1f
-Cw_SRC SRC VSS 3f
-Cw_STAGE1 STAGE1 VSS 3f
-Cw_MIRROR MIRROR VSS 3f
-Cw_TAIL1 TAIL1 VSS 1f
-Cw_TAIL2 TAIL2 VSS 1f
-Cw_TAIL3 TAIL3 VSS 1f
-Cw_TAIL4 TAIL4 VSS 1f
-Cw_LOADA1 LOADA1 VSS 1f
-Cw_LOADA2 LOADA2 VSS 1f
-Cw_LOADA3 LOADA3 VSS 1f
-Cw_LOADA4 LOADA4 VSS 1f
-Cw_LOADA5 LOADA5 VSS 1f
-Cw_LOADA6 LOADA6 VSS 1f
-Cw_LOADA7 LOADA7 VSS 1f
-Cw_LOADA8 LOADA8 VSS 1f
-Cw_LOADA9 LOADA9 VSS 1f
-Cw_LOADA10 LOADA10 VSS 1f
-Cw_LOADA11 LOADA11 VSS 1f
-Cw_LOADA12 LOADA12 VSS 1f
-Cw_LOADA13 LOADA13 VSS 1f
-Cw_LOADA14 LOADA14 VSS 1f
-Cw_LOADA15 LOADA15 VSS 1f
-Cw_LOADA16 LOADA16 VSS 1f
-Cw_LOADA17 LOADA17 VSS 1f
-Cw_LOADA18 LOADA18 VSS 1f
-Cw_LOADA19 LOADA19 VSS 1f
-Cw_LOADB1 LOADB1 VSS 1f
-Cw_LOADB2 LOADB2 VSS 1f
-Cw_LOADB3 LOADB3 VSS 1f
-Cw_LOADB4 LOADB4 VSS 1f
-Cw_LOADB5 LOADB5 VSS 1f
-Cw_LOADB6 LOADB6 VSS 1f
-Cw_LOADB7 LOADB7 VSS 1f
-Cw_LOADB8 LOADB8 VSS 1f
-Cw_LOADB9 LOADB9 VSS 1f
-Cw_LOADB10 LOADB10 VSS 1f
-Cw_LOADB11 LOADB11 VSS 1f
-Cw_LOADB12 LOADB12 VSS 1f
-Cw_LOADB13 LOADB13 VSS 1f
-Cw_LOADB14 LOADB14 VSS 1f
-Cw_LOADB15 LOADB15 VSS 1f
-Cw_LOADB16 LOADB16 VSS 1f
-Cw_LOADB17 LOADB17 VSS 1f
-Cw_LOADB18 LOADB18 VSS 1f
-Cw_LOADB19 LOADB19 VSS 1f
-
 .ends

@@ -1,0 +1,52 @@
+goanna-bridge response bench, drawn core
+.include cells/buffer.spice
+.include cells/gain_stage.spice
+.include cells/goanna_bridge.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* SOURCE AND LOAD
+VSIG sig vcms dc 0 ac 1
+RSIG sig in 10k
+CLOAD out 0 1p
+
+XDUT vdd 0 ibias vcm in out goanna_bridge
+
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
+.control
+save out xdut.grep xdut.gpair xdut.x xdut.vd xdut.vr
+op
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+if loop_error_mv > 1
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+  quit 1
+end
+let grep_v = v(xdut.grep)
+echo "grep_v = $&grep_v"
+ac dec 50 1 100k
+let mag_out = mag(v(out))
+meas ac gain_1k find mag_out at=1k
+let corner_level = gain_1k/sqrt(2)
+let f_low_raw = -1
+let f_high_raw = -1
+meas ac f_low_raw when mag_out=corner_level cross=1
+meas ac f_high_raw when mag_out=corner_level cross=last
+if (f_low_raw > 0) & (f_high_raw > f_low_raw)
+  let f_low_hz = f_low_raw
+  let f_high_hz = f_high_raw
+  let gain_1k_db = 20*log10(gain_1k)
+  let f_low_in_band = (f_low_hz >= 60) & (f_low_hz <= 160)
+  echo "f_low_hz = $&f_low_hz"
+  echo "f_high_hz = $&f_high_hz"
+  echo "f_low_in_band = $&f_low_in_band"
+  echo "gain_1k_db = $&gain_1k_db"
+else
+  echo "response: corner search failed"
+  quit 1
+end
+.endc
+.end
