@@ -1,15 +1,15 @@
 .subckt hp_core VDD VSS IBIAS VCM IN X VD VR VCTL GREP GPAIR IB_OTA IB_BUF IB_GAIN
 
 * SIZES
-.param wmir=2u lmir=4u         ; mirror unit, 18 nA at VGS 0.13 V in weak inversion, 8 um2 for the 1:121 match
-.param wcas=10u lcas=1u        ; cascode half of each unit, S 20 times the mirror half
+.param wmir=0.5u lmir=10u      ; mirror unit, 18 nA, W/L 1/20 lifts the diode to 0.15 V at ff 50 C
+.param wcas=1u lcas=1u         ; cascode half, S 20 times the mirror half, copy error flat within 0.3 % over corners
 .param wres=1u lres=10u        ; resistor and replica segment, two per unit, 0.41 nA per unit at |VGS| 0.26 V tt, 0.33 V slow
 .param wfol=1u lfol=10u        ; follower segment, three in series, VGS equals the replica's |VGS| at 16 nA tt
 .param wsnk=0.3u lsnk=10u      ; sink segment, four in series, W/L 1/133 lifts VCTL to 0.2 V at fast
-.param wref=0.5u lref=63u      ; Rref segment, four in series, about 131 kOhm in all for f_low 90 Hz at tt
+.param wref=0.5u lref=63u      ; Rref segment, five in series, 161 kOhm and x = 1.29 at tt, f_low 81 Hz
 
 * IB DIODE, ELEVEN SELF-CASCODED UNITS IN PARALLEL
-XMIT1 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; wide half holds the drain of the 2/4 half near the diode's
+XMIT1 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; eleven self-cascoded units, 1/1 over 0.5/10
 XMIT2 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMIT3 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
 XMIT4 IBIAS IBIAS AI VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
@@ -56,10 +56,11 @@ XMVB9 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0
 XMVB10 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 XMVB11 AV IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 
-XRF1 VCM RF1 VSS rppd w={wref} l={lref}    ; rppd, 0.5 um wide for area, 131 kOhm with the three below
+XRF1 VCM RF1 VSS rppd w={wref} l={lref}    ; rppd, 0.5 um wide for area
 XRF2 RF1 RF2 VSS rppd w={wref} l={lref}
 XRF3 RF2 RF3 VSS rppd w={wref} l={lref}
-XRF4 RF3 VR VSS rppd w={wref} l={lref}
+XRF4 RF3 RF4 VSS rppd w={wref} l={lref}
+XRF5 RF4 VR VSS rppd w={wref} l={lref}
 
 * REPLICA SINK, ELEVEN UNITS IN SERIES FOR IB/121
 XMKT1 VD IBIAS K1 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; eleven composites in series, Ib/121 into the replica
@@ -124,16 +125,30 @@ XRC VCTL VCTF VSS rhigh w=0.5u l=100u    ; 0.3 MOhm rhigh with 0.6 pF, 0.2 us, s
 XCC VCTF VSS cap_cmim w=20u l=20u
 
 * BIAS COPIES FOR THE AMPLIFIERS
-XMBT1 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; two wide halves over two 4.2/4 halves give 100 nA at 0.84 V drain
+XMBT1 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; five units, 100 nA for the buffer
 XMBT2 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
-XMBB1 AB IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
-XMBB2 AB IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
-XMGT1 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; same as the buffer copy
+XMBT3 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMBT4 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMBT5 IB_BUF IBIAS AB VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMBB1 AB IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMBB2 AB IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMBB3 AB IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMBB4 AB IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMBB5 AB IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMGT1 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; five units, 100 nA for the gain stage
 XMGT2 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
-XMGB1 AG IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
-XMGB2 AG IBIAS VSS VSS sg13_lv_nmos w=4.2u l={lmir} as={4.2u*0.34u} ad={4.2u*0.34u} ps={2*(4.2u+0.34u)} pd={2*(4.2u+0.34u)}
-XMOT IB_OTA IBIAS AO VSS sg13_lv_nmos w=5u l={lcas} as={5u*0.34u} ad={5u*0.34u} ps={2*(5u+0.34u)} pd={2*(5u+0.34u)}    ; half unit, 9 nA for the loop amplifier
-XMOB AO IBIAS VSS VSS sg13_lv_nmos w=1u l={lmir} as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
+XMGT3 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMGT4 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMGT5 IB_GAIN IBIAS AG VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMGB1 AG IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMGB2 AG IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMGB3 AG IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMGB4 AG IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMGB5 AG IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMOT1 IB_OTA IBIAS AO1 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; two units in series, 9.7 nA for the loop amplifier
+XMOB1 AO1 IBIAS AO2 VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
+XMOT2 AO2 IBIAS AO3 VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMOB2 AO3 IBIAS VSS VSS sg13_lv_nmos w={wmir} l={lmir} as={wmir*0.34u} ad={wmir*0.34u} ps={2*(wmir+0.34u)} pd={2*(wmir+0.34u)}
 
 * HIGH-PASS CAPACITOR, TOP PLATE ON X
 XCH1 X IN cap_cmim w=57.7u l=57.7u    ; four 5 pF units, 20 pF in all
@@ -148,6 +163,7 @@ CW_AV AV VSS 3f
 CW_RF1 RF1 VSS 1f
 CW_RF2 RF2 VSS 1f
 CW_RF3 RF3 VSS 1f
+CW_RF4 RF4 VSS 1f
 CW_P1A P1A VSS 1f
 CW_P2A P2A VSS 1f
 CW_P3A P3A VSS 1f
@@ -170,7 +186,9 @@ CW_SP3 SP3 VSS 1f
 CW_VCTF VCTF VSS 2f
 CW_AB AB VSS 2f
 CW_AG AG VSS 2f
-CW_AO AO VSS 1f
+CW_AO1 AO1 VSS 1f
+CW_AO2 AO2 VSS 1f
+CW_AO3 AO3 VSS 1f
 CW_K1 K1 VSS 1f
 CW_K2 K2 VSS 1f
 CW_K3 K3 VSS 1f
