@@ -156,59 +156,4 @@ XCH2 X IN cap_cmim w=57.7u l=57.7u
 XCH3 X IN cap_cmim w=57.7u l=57.7u
 XCH4 X IN cap_cmim w=57.7u l=57.7u
 
-* WIRE LOADS
-CW_IBIAS IBIAS VSS 5f
-CW_AI AI VSS 3f
-CW_AV AV VSS 3f
-CW_RF1 RF1 VSS 1f
-CW_RF2 RF2 VSS 1f
-CW_RF3 RF3 VSS 1f
-CW_RF4 RF4 VSS 1f
-CW_P1A P1A VSS 1f
-CW_P2A P2A VSS 1f
-CW_P3A P3A VSS 1f
-CW_P4A P4A VSS 1f
-CW_PAA PAA VSS 1f
-CW_PBA PBA VSS 1f
-CW_M M VSS 3f
-CW_GREP GREP VSS 3f
-CW_GPAIR GPAIR VSS 3f
-CW_FR1 FR1 VSS 1f
-CW_FR2 FR2 VSS 1f
-CW_FP1 FP1 VSS 1f
-CW_FP2 FP2 VSS 1f
-CW_SR1 SR1 VSS 1f
-CW_SR2 SR2 VSS 1f
-CW_SR3 SR3 VSS 1f
-CW_SP1 SP1 VSS 1f
-CW_SP2 SP2 VSS 1f
-CW_SP3 SP3 VSS 1f
-CW_VCTF VCTF VSS 2f
-CW_AB AB VSS 2f
-CW_AG AG VSS 2f
-CW_AO1 AO1 VSS 1f
-CW_AO2 AO2 VSS 1f
-CW_AO3 AO3 VSS 1f
-CW_K1 K1 VSS 1f
-CW_K2 K2 VSS 1f
-CW_K3 K3 VSS 1f
-CW_K4 K4 VSS 1f
-CW_K5 K5 VSS 1f
-CW_K6 K6 VSS 1f
-CW_K7 K7 VSS 1f
-CW_K8 K8 VSS 1f
-CW_K9 K9 VSS 1f
-CW_K10 K10 VSS 1f
-CW_K11 K11 VSS 1f
-CW_K12 K12 VSS 1f
-CW_K13 K13 VSS 1f
-CW_K14 K14 VSS 1f
-CW_K15 K15 VSS 1f
-CW_K16 K16 VSS 1f
-CW_K17 K17 VSS 1f
-CW_K18 K18 VSS 1f
-CW_K19 K19 VSS 1f
-CW_K20 K20 VSS 1f
-CW_K21 K21 VSS 1f
-
 .ends hp_core

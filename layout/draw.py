@@ -14,7 +14,27 @@ SIZES = {
     "ota_load": ("nmos", 2, 10),
     "ota_second": ("nmos", 1, 10),
     "ota_cc": ("cmim", 57, 57),
+    "core_cas": ("nmos", 1, 1),
+    "core_mir": ("nmos", 0.5, 10),
+    "core_res": ("pmos", 1, 10),
+    "core_fol": ("nmos", 1, 10),
+    "core_snk": ("nmos", 0.3, 10),
+    "core_ref": ("rppd", 0.5, 63),
+    "core_rc": ("rhigh", 0.5, 100),
+    "core_cc": ("cmim", 20, 20),
+    "core_chp": ("cmim", 57.7, 57.7),
 }
+REFERENCE_SEGMENTS = 5
+
+# MIRROR COLUMNS
+# Letters from the top row down: D dummy, I the IBIAS diode, V the copy into Rref, B and G the amplifier copies,
+# K the series chain from VD and O the series chain from IB_OTA. A chain runs down its first column and back up
+# its second. Every unit is a cascode half (core_cas) beside a long half (core_mir).
+MIRROR_COLUMNS = ["DBBBBBDD", "DIIIIIID", "DVVVVVVD", "DKKKKKKD", "DDKKKKKD", "DDVVVVVD", "DDIIIIID", "DGGGGGDD",
+                  "DOOD"]
+UNIT_NETS = {"I": ("IBIAS", "AI"), "V": ("VR", "AV"), "B": ("IB_BUF", "AB"), "G": ("IB_GAIN", "AG")}
+CHAIN_TOPS = {"K": "VD", "O": "IB_OTA"}
+CHANNEL = ["IBIAS", "AI", "AV", "VR", "VD", "IB_BUF", "IB_GAIN", "IB_OTA"]    # tracks above the array, bottom up
 
 # LAYERS
 ACTIV = (1, 0)
@@ -27,7 +47,7 @@ CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
 # RULES AND HABITS
 GRID = 0.005
-WIDTH = {1: 0.2, 2: 0.3, 3: 0.3, 4: 0.3, 5: 0.3, 6: 1.64}
+WIDTH = {1: 0.16, 2: 0.3, 3: 0.3, 4: 0.3, 5: 0.3, 6: 1.64}
 CUT_SIZE = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD = {1: 0.4, 2: 0.4, 3: 0.4, 4: 0.4, 5: 0.8, 6: 1.7}
 TAP = 0.36             # tap diffusion width, one contact plus 0.1 on each side
@@ -63,6 +83,16 @@ def bounds(polygons):
             max(box[1][0] for box in boxes), max(box[1][1] for box in boxes))
 
 
+def diffusion(role):
+    return max((polygon.bounding_box() for polygon in device_cell(role).get_polygons(layer=ACTIV[0], datatype=ACTIV[1])),
+               key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+
+
+def size(role):
+    box = diffusion(role)
+    return box[1][0] - box[0][0], box[1][1] - box[0][1]
+
+
 class Mos:
     """A placed transistor, with its diffusion strips named left and right."""
 
@@ -70,8 +100,7 @@ class Mos:
         cell = device_cell(role)
         sheet.cell.add(gdstk.Reference(cell, (x, y)))
         self.sheet = sheet
-        activ = max((polygon.bounding_box() for polygon in cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1])),
-                    key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        activ = diffusion(role)
         strips = sorted({polygon.bounding_box()[0][0] for polygon in cell.get_polygons(layer=METAL[1][0], datatype=0)})
         gate = bounds(cell.get_polygons(layer=POLY[0], datatype=POLY[1]))
         self.x0, self.y0 = x + activ[0][0], y + activ[0][1]
@@ -122,6 +151,14 @@ class Cap:
         self.sheet.box(METAL[5], island - 0.4, y - 0.4, island + 0.4, y + 0.4)
         return island, y
 
+    def top_below(self, x):
+        """TopMetal1 tab off the top plate's lower edge onto an M5 island under the cap."""
+        island = self.mim[1] - 0.6 - 2.0
+        self.sheet.box(METAL[6], x - 0.85, island - 0.85, x + 0.85, self.mim[1] + 1.5)
+        self.sheet.box(CUT[5], x - 0.21, island - 0.21, x + 0.21, island + 0.21)
+        self.sheet.box(METAL[5], x - 0.4, island - 0.4, x + 0.4, island + 0.4)
+        return x, island
+
 
 class Sheet:
     def __init__(self, name):
@@ -138,6 +175,8 @@ class Sheet:
 
     def via(self, x, y, lower, upper):
         lower, upper = min(lower, upper), max(lower, upper)
+        if lower == upper:
+            return
         for level in range(lower, upper):
             half = CUT_SIZE[level] / 2
             self.box(CUT[level], x - half, y - half, x + half, y + half)
@@ -216,6 +255,24 @@ def snake(sheet, column, first, last, upper_side):
 def stub(sheet, device, side, ring_x):
     y = (device.y0 + device.y1) / 2
     sheet.wire(1, (ring_x, y), (device.strip(side), y))
+
+
+def stack(sheet, role, x, y, count, pitch):
+    """count devices of one size, the top one with its diffusion's bottom at y."""
+    return [Mos(sheet, role, x, y - row * pitch) for row in range(count)]
+
+
+def dummy(sheet, device, side, edge):
+    """Strips and gate of a dummy tied to the ring side at y = edge."""
+    x, y = device.gate(side)
+    end = device.y1 if side == "above" else device.y0
+    for strip in (device.left, device.right):
+        sheet.wire(1, (strip, end), (strip, edge))
+    sheet.wire(1, (x, y), (x, edge))
+
+
+def middle(device):
+    return (device.y0 + device.y1) / 2
 
 
 # LOOP AMPLIFIER
@@ -367,5 +424,365 @@ def loop_ota():
     return sheet
 
 
+# MIRROR ARRAY
+def mirror_array(sheet, x0, y0):
+    """Columns of units from MIRROR_COLUMNS, each with a substrate strip on its left, and a channel above.
+
+    Returns the tap ring's outer box, for every channel net its track's y and x extent, and the columns' x."""
+    mir_width, mir_height = size("core_mir")
+    cas_width, cas_height = size("core_cas")
+    width = mir_width + 0.6 + cas_width
+    column_pitch = width + 2 * TAP_MARGIN + TAP
+    row_pitch = cas_height + 1.0
+    rows = max(len(column) for column in MIRROR_COLUMNS)
+    top_row = y0 + (rows - 1) * row_pitch
+    gate_x = snap(width / 2)
+    middle_y = min(mir_height, cas_height) / 2
+    line_y = -0.45
+
+    # chain order; every other unit of a chain is flipped so that the links are short jumpers
+    order = {}
+    for letter in CHAIN_TOPS:
+        places = []
+        columns = [index for index, marks in enumerate(MIRROR_COLUMNS) if letter in marks]
+        for turn, column in enumerate(columns):
+            found = [row for row, mark in enumerate(MIRROR_COLUMNS[column]) if mark == letter]
+            places += [(column, row) for row in (found if turn % 2 == 0 else reversed(found))]
+        for index, place in enumerate(places):
+            order[place] = (letter, index, len(places))
+
+    units = {}
+    risers = {}
+    for column, marks in enumerate(MIRROR_COLUMNS):
+        cx = x0 + column * column_pitch
+        strip = cx - TAP_MARGIN - TAP / 2
+        for row, mark in enumerate(marks):
+            cy = top_row - row * row_pitch
+            if mark in CHAIN_TOPS and order[(column, row)][1] % 2 == 1:
+                short = Mos(sheet, "core_cas", cx, cy)
+                long = Mos(sheet, "core_mir", cx + cas_width + 0.6, cy)
+                top, bottom, inner = short.left, long.right, (short.right, long.left)
+            else:
+                long = Mos(sheet, "core_mir", cx, cy)
+                short = Mos(sheet, "core_cas", cx + mir_width + 0.6, cy)
+                top, bottom, inner = short.right, long.left, (long.right, short.left)
+            middle = (inner[0] + inner[1]) / 2
+            level = cy + middle_y
+            line = cy + line_y
+            units[(column, row)] = (top, bottom, level)
+            sheet.wire(1, (inner[0], level), (inner[1], level), width=0.4)
+            long.gate("below", cx + gate_x)
+            short.gate("below")
+            sheet.wire(1, (cx + gate_x, line), (short.center, line))
+
+            # dummies: every terminal on the substrate strip
+            if mark == "D":
+                sheet.wire(1, (bottom, cy), (bottom, line), (top, line), (top, cy))
+                sheet.wire(1, (middle, level), (middle, line))
+                sheet.wire(1, (strip, level), (bottom, level))
+                continue
+
+            sheet.via(cx + gate_x, line, 1, 2)
+            risers.setdefault(("IBIAS", cx + gate_x), []).append(line)
+            if mark in UNIT_NETS:
+                top_net, middle_net = UNIT_NETS[mark]
+                sheet.wire(1, (strip, level), (bottom, level))
+                sheet.via(middle, level, 1, 2)
+                risers.setdefault((middle_net, middle), []).append(level)
+                if top_net == "IBIAS":
+                    sheet.wire(1, (short.center, line), (top, line), (top, cy))
+                else:
+                    sheet.via(top, level, 1, 2)
+                    risers.setdefault((top_net, top), []).append(level)
+                continue
+
+            letter, index, count = order[(column, row)]
+            if index == 0:
+                sheet.via(top, level, 1, 2)
+                risers.setdefault((CHAIN_TOPS[letter], top), []).append(level)
+            if index == count - 1:
+                side = strip if bottom < middle else cx + width + TAP_MARGIN + TAP / 2
+                sheet.wire(1, (side, level), (bottom, level))
+
+    # CHAIN LINKS
+    for place, (letter, index, count) in order.items():
+        if index == count - 1:
+            continue
+        after = next(other for other, value in order.items() if value[:2] == (letter, index + 1))
+        _, bottom, level = units[place]
+        top, _, level_after = units[after]
+        if place[0] == after[0]:
+            sheet.wire(1, (bottom, level), (top, level_after))
+        else:
+            sheet.via(bottom, level, 1, 3)
+            sheet.via(top, level_after, 1, 3)
+            sheet.wire(3, (bottom, level), (top, level_after))
+
+    # SUBSTRATE RING AND STRIPS
+    last = x0 + (len(MIRROR_COLUMNS) - 1) * column_pitch
+    inner = (x0 - TAP_MARGIN, y0 + line_y - 0.43 + 0.3 - TAP_MARGIN,
+             last + width + TAP_MARGIN, top_row + cas_height + 0.18 + TAP_MARGIN)
+    ring = sheet.ring(*inner, well=False)
+    for column in range(1, len(MIRROR_COLUMNS)):
+        left = x0 + column * column_pitch - TAP_MARGIN - TAP
+        sheet.box(ACTIV, left, inner[1], left + TAP, inner[3])
+        sheet.box(METAL[1], left, inner[1], left + TAP, inner[3])
+        sheet.box(PSD, left - 0.1, inner[1], left + TAP + 0.1, inner[3])
+        count = int((inner[3] - inner[1] - 0.6) / CONTACT_PITCH)
+        for index in range(count + 1):
+            sheet.contact(left + TAP / 2, inner[1] + 0.3 + index * (inner[3] - inner[1] - 0.6) / count)
+
+    # CHANNEL
+    tracks = {net: ring[3] + 1.0 + index * 0.6 for index, net in enumerate(CHANNEL)}
+    spans = {}
+    for (net, x), levels in risers.items():
+        if net in tracks:
+            sheet.wire(2, (x, min(levels)), (x, tracks[net]))
+            sheet.via(x, tracks[net], 2, 3)
+            spans.setdefault(net, []).append(x)
+        else:
+            sheet.wire(2, (x, min(levels)), (x, max(levels)))
+    channel = {}
+    for net, xs in spans.items():
+        sheet.wire(3, (min(xs), tracks[net]), (max(xs), tracks[net]))
+        channel[net] = (tracks[net], min(xs), max(xs))
+    return ring, channel, [x0 + column * column_pitch for column in range(len(MIRROR_COLUMNS))]
+
+
+# REPLICA AND PAIR
+def pmos_array(sheet, x0, y0):
+    """Three wells in a row, replica units 1 and 2 on VCM, the pair on M, replica units 3 and 4 on VCM.
+
+    Each well holds a dummy, four units and a dummy. Returns the exits and the three ring boxes."""
+    width, height = size("core_res")
+    pitch = height + 1.0
+    well_width = width + 2 * (TAP_MARGIN + TAP + WELL_MARGIN)
+    top = y0 + WELL_MARGIN + TAP + TAP_MARGIN + 0.43 + 5 * pitch
+    exit_top = top + height + 0.43 + TAP_MARGIN + TAP + WELL_MARGIN + 0.6
+    exit_bottom = y0 - 0.6
+    exits = {}
+    rings = []
+    for well in range(3):
+        x = x0 + well * (well_width + 2.0) + WELL_MARGIN + TAP + TAP_MARGIN
+        rows = stack(sheet, "core_res", x, top, 6, pitch)
+        inner = (x - TAP_MARGIN, rows[5].y0 - 0.43 - TAP_MARGIN, x + width + TAP_MARGIN, rows[0].y1 + 0.43 + TAP_MARGIN)
+        rings.append(sheet.ring(*inner, well=True))
+        dummy(sheet, rows[0], "above", inner[3])
+        dummy(sheet, rows[5], "below", inner[1])
+        for device in rows[1:5]:
+            device.gate("below")
+            sheet.via(device.center, device.y0 - 0.28, 1, 2)
+        gate = (rows[1].center, exit_top)
+        sheet.wire(2, (rows[4].center, rows[4].y0 - 0.28), gate)
+
+        if well != 1:
+            # replica: drains on VD outside, sources on VCM, the middle nodes jumpered inside
+            outside = "left" if well == 0 else "right"
+            inside = other(outside)
+            for upper in (1, 3):
+                x_inside = rows[upper].strip(inside)
+                sheet.wire(1, (x_inside, rows[upper + 1].y1), (x_inside, rows[upper].y0))
+            for row in (2, 3):
+                stub(sheet, rows[row], outside, inner[0] if well == 0 else inner[2])
+            x_out = rows[1].strip(outside)
+            for row in (1, 4):
+                sheet.via(x_out, middle(rows[row]), 1, 2)
+            sheet.wire(2, (x_out, middle(rows[1])), (x_out, exit_bottom))
+            exits.setdefault("VD", []).append((x_out, exit_bottom))
+            exits.setdefault("GREP", []).append(gate)
+            continue
+
+        # pair: MAA (X to PAA), MBA (M to PBA), MBB (PBA to VCM), MAB (PAA to M)
+        maa, mba, mbb, mab = rows[1:5]
+        sheet.wire(1, (mba.left, mbb.y1), (mba.left, mba.y0))
+        stub(sheet, mba, "right", inner[2])
+        stub(sheet, mab, "left", inner[0])
+        detour = maa.right - 0.8
+        for device in (maa, mab):
+            sheet.via(device.right, middle(device), 1, 2)
+        sheet.wire(2, (maa.right, middle(maa)), (detour, middle(maa)), (detour, middle(mab)), (mab.right, middle(mab)))
+        sheet.via(mbb.right, middle(mbb), 1, 2)
+        exits["VCM_PAIR"] = (mbb.right, middle(mbb))
+        sheet.via(maa.left, middle(maa), 1, 2)
+        sheet.wire(2, (maa.left, middle(maa)), (maa.left, exit_top))
+        exits["X"] = (maa.left, exit_top)
+        exits["GPAIR"] = gate
+
+    # pair source into the right replica's ring
+    ring = rings[2]
+    sheet.wire(2, exits["VCM_PAIR"], (ring[0] + TAP / 2, exits["VCM_PAIR"][1]))
+    sheet.via(ring[0] + TAP / 2, exits["VCM_PAIR"][1], 1, 2)
+    return exits, rings
+
+
+# FOLLOWERS AND SINKS
+def follower_block(sheet, x0, y0):
+    """Replica branch and pair branch side by side: three followers over four sinks, one series stack each."""
+    width = size("core_fol")[0]
+    pitch = 2.0
+    column_pitch = width + 2 * TAP_MARGIN + TAP
+    top = y0 + TAP + TAP_MARGIN + 0.43 + 6 * pitch
+    roles = ["core_fol"] * 3 + ["core_snk"] * 4
+    columns = []
+    for index in range(2):
+        x = x0 + TAP + TAP_MARGIN + index * column_pitch
+        columns.append([Mos(sheet, role, x, top - row * pitch) for row, role in enumerate(roles)])
+    first, second = columns
+    inner = (first[0].x0 - TAP_MARGIN, first[6].y0 - 0.43 - TAP_MARGIN,
+             second[0].x1 + TAP_MARGIN, first[0].y1 + 0.18 + TAP_MARGIN)
+    ring = sheet.ring(*inner, well=False)
+    divider = second[0].x0 - TAP_MARGIN - TAP
+    sheet.box(ACTIV, divider, inner[1], divider + TAP, inner[3])
+    sheet.box(METAL[1], divider, inner[1], divider + TAP, inner[3])
+    sheet.box(PSD, divider - 0.1, inner[1], divider + TAP + 0.1, inner[3])
+    count = int((inner[3] - inner[1] - 0.6) / CONTACT_PITCH)
+    for index in range(count + 1):
+        sheet.contact(divider + TAP / 2, inner[1] + 0.3 + index * (inner[3] - inner[1] - 0.6) / count)
+
+    exits = {}
+    exit_top = ring[3] + 0.6
+    exit_bottom = ring[1] - 0.6
+    for column, (upper_gate, lower_gate, joint) in zip(columns, [("VCM", "VCTL", "GREP"), ("M", "VCTF", "GPAIR")]):
+        snake(sheet, column, 0, 6, "right")
+        stub(sheet, column[6], "left", column[6].x0 - TAP_MARGIN)
+        for device in column:
+            device.gate("below")
+            sheet.via(device.center, device.y0 - 0.28, 1, 2)
+        sheet.wire(2, (column[2].center, column[2].y0 - 0.28), (column[2].center, exit_top))
+        sheet.wire(2, (column[3].center, column[3].y0 - 0.28), (column[3].center, exit_bottom))
+        exits[upper_gate] = (column[2].center, exit_top)
+        exits[lower_gate] = (column[3].center, exit_bottom)
+        sheet.via(column[0].right, middle(column[0]), 1, 2)
+        sheet.wire(2, (column[0].right, middle(column[0])), (column[0].right, exit_top))
+        exits.setdefault("VDD", []).append((column[0].right, exit_top))
+        exits[joint] = (column[2].left, (column[3].y1 + column[2].y0) / 2)
+    return exits, ring
+
+
+def hp_core():
+    sheet = Sheet("hp_core")
+
+    # MIRRORS AT THE BOTTOM
+    ring, channel, columns = mirror_array(sheet, 0, 0)
+    for net in ("IBIAS", "IB_BUF", "IB_GAIN", "IB_OTA"):
+        sheet.label(3, net, channel[net][2], channel[net][0])
+    sheet.label(1, "VSS", ring[0] + TAP / 2, (ring[1] + ring[3]) / 2)
+
+    # BAND: REPLICA AND PAIR, FOLLOWERS AND SINKS, VCTF CAPACITOR
+    band = max(track for track, _, _ in channel.values()) + 3.0
+    pmos, wells = pmos_array(sheet, ring[0], band)
+    gap_left = wells[2][2] + WELL_MARGIN
+    followers, follower_ring = follower_block(sheet, gap_left + 4.0, band)
+    filter_cap = Cap(sheet, "core_cc", follower_ring[2] + 4.5, band + 1.0)
+    filter_top = filter_cap.top(band + 3.0)
+    filter_bottom = filter_cap.bottom(band + 6.0)
+    sheet.route((*filter_bottom, 5), (follower_ring[2] - TAP / 2, filter_bottom[1], 1))
+
+    # the follower ring's substrate strap lands between two columns' risers
+    strap = next(x + 2.0 for x in columns if follower_ring[0] + 1.0 < x + 2.0 < follower_ring[2] - 1.0
+                 and all(abs(x + 2.0 - other) > 1.0 for other in (followers["VCTL"][0], followers["VCTF"][0], channel["VD"][1])))
+    sheet.route((strap, follower_ring[1] + TAP / 2, 1), (strap, ring[3] - TAP / 2, 1))
+
+    # tracks under the band, bottom up: VCTF, VCTL, VD
+    under = {"VCTF": band - 2.4, "VCTL": band - 1.8, "VD": band - 1.2}
+    # tracks over the band, bottom up
+    top = max(pmos["X"][1], followers["VDD"][0][1], filter_cap.mim[3] + 0.6)
+    over = {net: top + 0.6 * (index + 1) for index, net in enumerate(["GPAIR", "GREP", "M", "VCM", "VDD"])}
+
+    # C_HP OVER THE TRACKS, RESISTORS TO ITS RIGHT
+    unit = device_cell("core_chp")
+    plate = bounds(unit.get_polygons(layer=METAL[5][0], datatype=0))
+    plate_size = plate[2] - plate[0]
+    cap_pitch = plate_size + 1.5
+    cap_y = over["VDD"] + 4.0 - plate[1]
+    caps = [Cap(sheet, "core_chp", ring[0] - plate[0] + column * cap_pitch, cap_y + row * cap_pitch)
+            for row in range(2) for column in range(2)]
+    left, right = caps[0].mim[0] - 0.6, caps[3].mim[2] + 0.6
+    lower, upper = caps[0].mim[1] - 0.6, caps[3].mim[3] + 0.6
+    sheet.box(METAL[5], left, caps[0].mim[3] + 0.6, right, caps[2].mim[1] - 0.6)
+    sheet.box(METAL[5], caps[0].mim[2] + 0.6, lower, caps[1].mim[0] - 0.6, upper)
+    for first, second in ((0, 1), (2, 3)):
+        y = (caps[first].mim[1] + caps[first].mim[3]) / 2
+        sheet.box(METAL[6], caps[first].mim[2] - 1.0, y - 5, caps[second].mim[0] + 1.0, y + 5)
+    for first, second in ((0, 2), (1, 3)):
+        x = (caps[first].mim[0] + caps[first].mim[2]) / 2
+        sheet.box(METAL[6], x - 5, caps[first].mim[3] - 1.0, x + 5, caps[second].mim[1] + 1.0)
+    sheet.label(5, "IN", (left + right) / 2, (caps[0].mim[3] + caps[2].mim[1]) / 2)
+    x_island = caps[0].top_below(pmos["X"][0])
+    sheet.route((*pmos["X"], 2), (*x_island, 5))
+    sheet.label(2, "X", pmos["X"][0], (over["VDD"] + x_island[1]) / 2)
+
+    body = device_cell("core_ref").bounding_box()
+    ref_pitch = body[1][0] - body[0][0] + 0.7
+    ref_x = right + 2.0
+    ref_y = band + 1.0
+    count = REFERENCE_SEGMENTS
+    ends = []
+    for index in range(count):
+        cell = device_cell("core_ref")
+        x = ref_x + index * ref_pitch
+        sheet.cell.add(gdstk.Reference(cell, (x, ref_y)))
+        pads = sorted(cell.get_polygons(layer=METAL[1][0], datatype=0), key=lambda polygon: polygon.bounding_box()[0][1])
+        ends.append([(x + (pad.bounding_box()[0][0] + pad.bounding_box()[1][0]) / 2,
+                      ref_y + (pad.bounding_box()[0][1] + pad.bounding_box()[1][1]) / 2) for pad in (pads[0], pads[-1])])
+    for index in range(count - 1):
+        end = 0 if index % 2 == 0 else 1
+        sheet.wire(1, ends[index][end], ends[index + 1][end], width=0.3)
+    vcm_end = ends[0][1]
+    vr_end = ends[-1][0 if count % 2 == 1 else 1]
+
+    cell = device_cell("core_rc")
+    rc_x = ref_x + count * ref_pitch + 1.0
+    sheet.cell.add(gdstk.Reference(cell, (rc_x, ref_y)))
+    pads = sorted(cell.get_polygons(layer=METAL[1][0], datatype=0), key=lambda polygon: polygon.bounding_box()[0][1])
+    rc_ends = [(rc_x + (pad.bounding_box()[0][0] + pad.bounding_box()[1][0]) / 2,
+                ref_y + (pad.bounding_box()[0][1] + pad.bounding_box()[1][1]) / 2) for pad in (pads[0], pads[-1])]
+
+    # UNDER THE BAND
+    x_vd = channel["VD"][1]
+    sheet.route((x_vd, channel["VD"][0], 3), (pmos["VD"][1][0], pmos["VD"][1][1], 2), (x_vd, under["VD"]),
+                (pmos["VD"][1][0], under["VD"]))
+    sheet.route((pmos["VD"][0][0], pmos["VD"][0][1], 2), (pmos["VD"][0][0], under["VD"], 3))
+    sheet.wire(3, (pmos["VD"][0][0], under["VD"]), (pmos["VD"][1][0], under["VD"]))
+    sheet.label(3, "VD", (pmos["VD"][0][0] + pmos["VD"][1][0]) / 2, under["VD"])
+    sheet.route((*followers["VCTL"], 2), (rc_ends[1][0] + 1.5, rc_ends[1][1], 1), (followers["VCTL"][0], under["VCTL"]),
+                (rc_ends[1][0] + 1.5, under["VCTL"]))
+    sheet.wire(1, (rc_ends[1][0] + 1.5, rc_ends[1][1]), rc_ends[1], width=0.3)
+    sheet.label(3, "VCTL", followers["VCTL"][0] + 2.0, under["VCTL"])
+    sheet.route((*followers["VCTF"], 2), (*rc_ends[0], 1), (followers["VCTF"][0], under["VCTF"]),
+                (rc_ends[0][0], under["VCTF"]))
+    sheet.route((*filter_top, 5), (filter_top[0], under["VCTF"], 3))
+    sheet.route((channel["VR"][2], channel["VR"][0], 3), (*vr_end, 1), (vr_end[0], channel["VR"][0]))
+    sheet.label(3, "VR", channel["VR"][2], channel["VR"][0])
+
+    # OVER THE BAND
+    x_gpair, x_grep = gap_left + 0.8, gap_left + 2.0
+    joint = followers["GREP"]
+    sheet.route((joint[0], joint[1] + 0.4, 1), (pmos["GREP"][0][0], over["GREP"], 3), (x_grep, joint[1] + 0.4),
+                (x_grep, over["GREP"]))
+    sheet.route((*pmos["GREP"][1], 2), (pmos["GREP"][1][0], over["GREP"], 3))
+    sheet.route((*pmos["GREP"][0], 2), (pmos["GREP"][0][0], over["GREP"], 3))
+    sheet.label(3, "GREP", x_grep - 1.0, over["GREP"])
+    joint = followers["GPAIR"]
+    sheet.route((joint[0], joint[1] - 0.4, 1), (*pmos["GPAIR"], 2), (x_gpair, joint[1] - 0.4),
+                (x_gpair, over["GPAIR"]), (pmos["GPAIR"][0], over["GPAIR"]))
+    sheet.label(3, "GPAIR", x_gpair - 1.0, over["GPAIR"])
+    pair_ring = wells[1]
+    sheet.route((*followers["M"], 2), (pair_ring[2] - 1.0, pair_ring[3] - TAP / 2, 1), (followers["M"][0], over["M"]),
+                (pair_ring[2] - 1.0, over["M"]))
+    sheet.route((vcm_end[0], vcm_end[1], 1), (wells[0][0] + 1.0, wells[0][3] - TAP / 2, 1), (vcm_end[0] + 1.2, vcm_end[1]),
+                (vcm_end[0] + 1.2, over["VCM"]), (wells[0][0] + 1.0, over["VCM"]))
+    for x, y in ((wells[2][2] - 1.0, wells[2][3] - TAP / 2), followers["VCM"]):
+        sheet.route((x, y, 1 if y < over["VCM"] - 1.0 and x != followers["VCM"][0] else 2), (x, over["VCM"], 3))
+    sheet.label(3, "VCM", wells[0][0] + 2.0, over["VCM"])
+    vdd = followers["VDD"]
+    for point in vdd:
+        sheet.route((*point, 2), (point[0], over["VDD"], 3))
+    sheet.wire(3, (vdd[0][0], over["VDD"]), (vdd[1][0], over["VDD"]))
+    sheet.label(3, "VDD", (vdd[0][0] + vdd[1][0]) / 2, over["VDD"])
+    return sheet
+
+
 os.makedirs(OUTPUT, exist_ok=True)
 loop_ota().write()
+hp_core().write()
