@@ -84,7 +84,8 @@ def bounds(polygons):
 
 
 def diffusion(role):
-    return max((polygon.bounding_box() for polygon in device_cell(role).get_polygons(layer=ACTIV[0], datatype=ACTIV[1])),
+    polygons = device_cell(role).get_polygons(layer=ACTIV[0], datatype=ACTIV[1])
+    return max((polygon.bounding_box() for polygon in polygons),
                key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
 
 
@@ -253,8 +254,7 @@ def snake(sheet, column, first, last, upper_side):
 
 
 def stub(sheet, device, side, ring_x):
-    y = (device.y0 + device.y1) / 2
-    sheet.wire(1, (ring_x, y), (device.strip(side), y))
+    sheet.wire(1, (ring_x, middle(device)), (device.strip(side), middle(device)))
 
 
 def stack(sheet, role, x, y, count, pitch):
@@ -275,13 +275,22 @@ def middle(device):
     return (device.y0 + device.y1) / 2
 
 
+def resistor(sheet, role, x, y):
+    """Places a straight resistor; returns the centres of its lower and upper Metal1 heads."""
+    cell = device_cell(role)
+    sheet.cell.add(gdstk.Reference(cell, (x, y)))
+    heads = sorted((polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL[1][0], datatype=0)),
+                   key=lambda box: box[0][1])
+    return [(x + (box[0][0] + box[1][0]) / 2, y + (box[0][1] + box[1][1]) / 2) for box in (heads[0], heads[-1])]
+
+
 # LOOP AMPLIFIER
 def loop_ota():
     sheet = Sheet("loop_ota")
-    pitch = 11.68
+    pitch = size("ota_load")[0] + 1.0
 
     # LOAD MIRROR, FOUR COLUMNS OF TEN, CHAINS A B A B
-    load_pitch = 3.0
+    load_pitch = size("ota_load")[1] + 1.0
     columns = [[Mos(sheet, "ota_load", column * pitch, (9 - row) * load_pitch) for row in range(10)]
                for column in range(4)]
     for column in columns:
@@ -323,7 +332,7 @@ def loop_ota():
     well_bottom = ring[3] + 2.6
 
     # BIAS, TAIL AND SECOND-STAGE LOAD, ONE COLUMN IN THE VDD WELL
-    unit_pitch = 2.0
+    unit_pitch = size("ota_unit")[1] + 1.0
     unit_bottom = well_bottom + WELL_MARGIN + TAP + TAP_MARGIN + 0.43
     units = [Mos(sheet, "ota_unit", 0, unit_bottom + (9 - row) * unit_pitch) for row in range(10)]
     for device in units:
@@ -340,7 +349,7 @@ def loop_ota():
         sheet.wire(1, (units[row].right, units[row + 1].y1), (units[row].right, units[row].y0))
     ib_top = outer[3] + 1.0
     sheet.wire(2, (units[0].center, units[9].y0 - 0.28), (units[0].center, ib_top))
-    ib_tap = (units[0].y0 + units[0].y1) / 2
+    ib_tap = middle(units[0])
     sheet.via(units[0].right, ib_tap, 1, 2)
     sheet.wire(2, (units[0].center, ib_tap), (units[0].right, ib_tap))
     sheet.label(2, "IB", units[0].center, ib_top - 0.2)
@@ -348,7 +357,7 @@ def loop_ota():
     # INPUT PAIR, 2 x 4 COMMON CENTROID WITH DUMMY ROWS, SOURCE WELL
     pair_x = outer[2] + WELL_MARGIN + 2.0 + WELL_MARGIN + TAP + TAP_MARGIN
     pair_y = well_bottom + WELL_MARGIN + TAP + TAP_MARGIN + 0.43
-    height = SIZES["ota_pair"][1]
+    height = size("ota_pair")[1]
     rows_y = [pair_y + 3 * height + 2.2 + 1.2 + 1.0, pair_y + 2 * height + 2.2 + 1.2, pair_y + height + 2.2, pair_y]
     pair = [[Mos(sheet, "ota_pair", pair_x + column * pitch, y) for column in range(2)] for y in rows_y]
     m1a, m2a = pair[1]
@@ -358,13 +367,10 @@ def loop_ota():
     outer = sheet.ring(*pair_ring, well=True)
 
     # dummies are off, every terminal on SRC
-    for device, side, edge in [(pair[0][0], "above", pair_ring[3]), (pair[0][1], "above", pair_ring[3]),
-                               (pair[3][0], "below", pair_ring[1]), (pair[3][1], "below", pair_ring[1])]:
-        x, y = device.gate(side)
-        end = device.y1 if side == "above" else device.y0
-        for strip in (device.left, device.right):
-            sheet.wire(1, (strip, end), (strip, edge))
-        sheet.wire(1, (x, y), (x, edge))
+    for device in pair[0]:
+        dummy(sheet, device, "above", pair_ring[3])
+    for device in pair[3]:
+        dummy(sheet, device, "below", pair_ring[1])
 
     # sources of the lower halves straight up to the dummy row
     for device in (m1a, m2a):
@@ -392,7 +398,7 @@ def loop_ota():
     sheet.label(3, "INN", (inn_upper[0] + inn_lower[0]) / 2, track_n)
 
     # TAIL INTO THE SOURCE RING
-    tail = (units[5].y0 + units[5].y1) / 2
+    tail = middle(units[5])
     sheet.route((units[5].right, tail, 1), (outer[0] + TAP / 2, tail, 1), lower=1)
 
     # MIRROR AND STAGE1 DOWN TO THE LOADS
@@ -400,16 +406,16 @@ def loop_ota():
     stage_track = ring[3] + 1.3
     out_track = ring[3] + 1.9
     top_left = columns[0][0].y1 - 0.3
-    sheet.route((columns[0][0].left, top_left, 1), (m2b.right, (m2b.y0 + m2b.y1) / 2, 1),
+    sheet.route((columns[0][0].left, top_left, 1), (m2b.right, middle(m2b), 1),
                 (columns[0][0].left, mirror_track), (m2b.right, mirror_track))
     sheet.via(columns[0][0].left, gate_bus, 2, 3)
-    sheet.route((columns[1][0].left, top_left, 1), (m1b.right, (m1b.y0 + m1b.y1) / 2, 1),
+    sheet.route((columns[1][0].left, top_left, 1), (m1b.right, middle(m1b), 1),
                 (columns[1][0].left, stage_track), (m1b.right, stage_track))
     sheet.route((*second_gate, 1), (second_gate[0], stage_track, 3))
 
     # OUT: second-stage loads, second-stage drain, capacitor
-    out_tap = (units[9].y0 + units[9].y1) / 2
-    sheet.route((units[9].right, out_tap, 1), (second.right, (second.y0 + second.y1) / 2, 1),
+    out_tap = middle(units[9])
+    sheet.route((units[9].right, out_tap, 1), (second.right, middle(second), 1),
                 (units[9].right, out_track), (second.right, out_track))
 
     # MILLER CAPACITOR RIGHT OF THE PAIR
@@ -466,7 +472,7 @@ def mirror_array(sheet, x0, y0):
                 long = Mos(sheet, "core_mir", cx, cy)
                 short = Mos(sheet, "core_cas", cx + mir_width + 0.6, cy)
                 top, bottom, inner = short.right, long.left, (long.right, short.left)
-            middle = (inner[0] + inner[1]) / 2
+            joint = (inner[0] + inner[1]) / 2
             level = cy + middle_y
             line = cy + line_y
             units[(column, row)] = (top, bottom, level)
@@ -478,7 +484,7 @@ def mirror_array(sheet, x0, y0):
             # dummies: every terminal on the substrate strip
             if mark == "D":
                 sheet.wire(1, (bottom, cy), (bottom, line), (top, line), (top, cy))
-                sheet.wire(1, (middle, level), (middle, line))
+                sheet.wire(1, (joint, level), (joint, line))
                 sheet.wire(1, (strip, level), (bottom, level))
                 continue
 
@@ -487,8 +493,8 @@ def mirror_array(sheet, x0, y0):
             if mark in UNIT_NETS:
                 top_net, middle_net = UNIT_NETS[mark]
                 sheet.wire(1, (strip, level), (bottom, level))
-                sheet.via(middle, level, 1, 2)
-                risers.setdefault((middle_net, middle), []).append(level)
+                sheet.via(joint, level, 1, 2)
+                risers.setdefault((middle_net, joint), []).append(level)
                 if top_net == "IBIAS":
                     sheet.wire(1, (short.center, line), (top, line), (top, cy))
                 else:
@@ -501,7 +507,7 @@ def mirror_array(sheet, x0, y0):
                 sheet.via(top, level, 1, 2)
                 risers.setdefault((CHAIN_TOPS[letter], top), []).append(level)
             if index == count - 1:
-                side = strip if bottom < middle else cx + width + TAP_MARGIN + TAP / 2
+                side = strip if bottom < joint else cx + width + TAP_MARGIN + TAP / 2
                 sheet.wire(1, (side, level), (bottom, level))
 
     # CHAIN LINKS
@@ -679,8 +685,9 @@ def hp_core():
     sheet.route((*filter_bottom, 5), (follower_ring[2] - TAP / 2, filter_bottom[1], 1))
 
     # the follower ring's substrate strap lands between two columns' risers
+    busy = (followers["VCTL"][0], followers["VCTF"][0], channel["VD"][1])
     strap = next(x + 2.0 for x in columns if follower_ring[0] + 1.0 < x + 2.0 < follower_ring[2] - 1.0
-                 and all(abs(x + 2.0 - other) > 1.0 for other in (followers["VCTL"][0], followers["VCTF"][0], channel["VD"][1])))
+                 and all(abs(x + 2.0 - other) > 1.0 for other in busy))
     sheet.route((strap, follower_ring[1] + TAP / 2, 1), (strap, ring[3] - TAP / 2, 1))
 
     # tracks under the band, bottom up: VCTF, VCTL, VD
@@ -717,26 +724,13 @@ def hp_core():
     ref_x = right + 2.0
     ref_y = band + 1.0
     count = REFERENCE_SEGMENTS
-    ends = []
-    for index in range(count):
-        cell = device_cell("core_ref")
-        x = ref_x + index * ref_pitch
-        sheet.cell.add(gdstk.Reference(cell, (x, ref_y)))
-        pads = sorted(cell.get_polygons(layer=METAL[1][0], datatype=0), key=lambda polygon: polygon.bounding_box()[0][1])
-        ends.append([(x + (pad.bounding_box()[0][0] + pad.bounding_box()[1][0]) / 2,
-                      ref_y + (pad.bounding_box()[0][1] + pad.bounding_box()[1][1]) / 2) for pad in (pads[0], pads[-1])])
+    ends = [resistor(sheet, "core_ref", ref_x + index * ref_pitch, ref_y) for index in range(count)]
     for index in range(count - 1):
-        end = 0 if index % 2 == 0 else 1
+        end = index % 2
         sheet.wire(1, ends[index][end], ends[index + 1][end], width=0.3)
     vcm_end = ends[0][1]
-    vr_end = ends[-1][0 if count % 2 == 1 else 1]
-
-    cell = device_cell("core_rc")
-    rc_x = ref_x + count * ref_pitch + 1.0
-    sheet.cell.add(gdstk.Reference(cell, (rc_x, ref_y)))
-    pads = sorted(cell.get_polygons(layer=METAL[1][0], datatype=0), key=lambda polygon: polygon.bounding_box()[0][1])
-    rc_ends = [(rc_x + (pad.bounding_box()[0][0] + pad.bounding_box()[1][0]) / 2,
-                ref_y + (pad.bounding_box()[0][1] + pad.bounding_box()[1][1]) / 2) for pad in (pads[0], pads[-1])]
+    vr_end = ends[-1][1 - count % 2]
+    rc_ends = resistor(sheet, "core_rc", ref_x + count * ref_pitch + 1.0, ref_y)
 
     # UNDER THE BAND
     x_vd = channel["VD"][1]
@@ -770,10 +764,10 @@ def hp_core():
     pair_ring = wells[1]
     sheet.route((*followers["M"], 2), (pair_ring[2] - 1.0, pair_ring[3] - TAP / 2, 1), (followers["M"][0], over["M"]),
                 (pair_ring[2] - 1.0, over["M"]))
-    sheet.route((vcm_end[0], vcm_end[1], 1), (wells[0][0] + 1.0, wells[0][3] - TAP / 2, 1), (vcm_end[0] + 1.2, vcm_end[1]),
+    sheet.route((*vcm_end, 1), (wells[0][0] + 1.0, wells[0][3] - TAP / 2, 1), (vcm_end[0] + 1.2, vcm_end[1]),
                 (vcm_end[0] + 1.2, over["VCM"]), (wells[0][0] + 1.0, over["VCM"]))
-    for x, y in ((wells[2][2] - 1.0, wells[2][3] - TAP / 2), followers["VCM"]):
-        sheet.route((x, y, 1 if y < over["VCM"] - 1.0 and x != followers["VCM"][0] else 2), (x, over["VCM"], 3))
+    sheet.route((wells[2][2] - 1.0, wells[2][3] - TAP / 2, 1), (wells[2][2] - 1.0, over["VCM"], 3))
+    sheet.route((*followers["VCM"], 2), (followers["VCM"][0], over["VCM"], 3))
     sheet.label(3, "VCM", wells[0][0] + 2.0, over["VCM"])
     vdd = followers["VDD"]
     for point in vdd:
