@@ -9,7 +9,7 @@ BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all venv lock tables tables-update test sim typical crossings signoff check clean rules
+.PHONY: all venv lock tables tables-update test sim typical crossings layout rules signoff check clean
 
 all: tables typical
 
@@ -43,6 +43,10 @@ typical:
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: $(PYTHON)
 	$(PYTHON) benches/crossings.py
+
+layout: $(PYTHON)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py
+	$(PYTHON) layout/draw.py
 
 signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
