@@ -18,10 +18,6 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 
-* The extracted netlist leaves the body capacitance of each rppd and rhigh on a node that no element joins.
-* Those floating nodes make the fast operating point fall back to a transient op off balance, so every node
-* gets 1e15 Ohm to ground (under 1 fA at these voltages).
-.option rshunt=1e15
 .control
 save out xdut.grep xdut.gpair xdut.x xdut.vd xdut.vr
 op
