@@ -20,6 +20,7 @@ COLUMNS = [
 ]
 
 FIGURES = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.+)$")
+PAIR = re.compile(r"(\w+)=([^,=]+?)(?=, \w+=|$)")
 VERDICT = re.compile(r"^row (\w+), (met|missed) on the schematic: (.+?) at (\w+)")
 
 
@@ -35,9 +36,7 @@ def simulate(bench, corner, samples=0):
             continue
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
-            for pair in match.group(3).split(", "):
-                name, value = pair.split("=", 1)
-                figures[name] = value
+            figures.update(PAIR.findall(match.group(3)))
     if run.returncode != 0 or not figures:
         raise SystemExit(f"{bench} at {corner} did not run:\n{run.stdout}\n{run.stderr}")
     return figures, verdicts

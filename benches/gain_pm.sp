@@ -35,8 +35,9 @@ CW_OUT out 0 5f
 .control
 op
 let loop_error_mv = 1000*abs(v(vd) - v(vr))
-if loop_error_mv > 1
-  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+let vref_mv = 1000*(v(vcm) - v(vr))
+if (loop_error_mv > 1) | (vref_mv < 10) | (vref_mv > 100)
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref"
   quit 1
 end
 ac dec 50 100 100meg

@@ -19,8 +19,9 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 save vdd vcms vcm out i(vdd) i(vcms) xdut.vd xdut.vr
 op
 let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
-if loop_error_mv > 1
-  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+let vref_mv = 1000*(v(vcm) - v(xdut.vr))
+if (loop_error_mv > 1) | (vref_mv < 10) | (vref_mv > 100)
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref"
   quit 1
 end
 tran 10u 4m

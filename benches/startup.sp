@@ -17,11 +17,12 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save xdut.grep xdut.gpair xdut.xcore.m xdut.x xdut.vd xdut.vr
+save vcm xdut.grep xdut.gpair xdut.xcore.m xdut.x xdut.vd xdut.vr
 op
 let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
-if loop_error_mv > 1
-  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance"
+let vref_mv = 1000*(v(vcm) - v(xdut.vr))
+if (loop_error_mv > 1) | (vref_mv < 10) | (vref_mv > 100)
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref"
   quit 1
 end
 let grep_final = v(xdut.grep)

@@ -103,3 +103,46 @@ A second reading of the plan added three cases. Each held, and each is now a row
      - vg_error_mv is an absolute value. fc_error_pct is defined as the absolute relative error, with tests on a
        prediction too low and one too high.
      - startup.vg_error_mv; the model (not built yet)
+
+A review of the first landed circuit worked four more cases through it at the corners and crossings. Each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Noise misses wherever the passives are bcs at 50 C (20.36 uVrms at fast). The sg13_lv PMOS cards set
+       ``fnto = 1.85``, so the pair's channel gives 1.85 times a resistor's thermal noise at zero drain-source
+       voltage, and the buffer's input pair adds the shot noise of its gross gate tunnelling at X.
+     - blocks noise
+     - f_low is placed lower in its window once its transistor-corner term is gone, and the buffer's gate
+       current at X is cut. The split that closes is core 16.2 to 16.5, buffer 4.5, gain 4 and loop 0.5 uVrms.
+     - noise.in_uvrms at tt, slow and fast; the noise column of ``doc/crossings.md``
+   * - 14
+     - f_low spreads by 1.45 at 50 C, from 75.7 Hz (tt, wcs) to 109.8 Hz (ff, 1.08 V, bcs). C_hp gives 1.22 of it,
+       and the transistor corner alone moves f_low by 6.7 % because the bias copies ran out of saturation at ff.
+     - blocks the noise fix
+     - Mirror units of 1/1 over 0.5/10 with whole-unit copies, and Rref of five segments (x from 0.99 to 1.29),
+       so R_eq follows Rref as Rref^0.50. f_low at least 66 Hz in every case, ss with wcs passives at 50 C
+       included.
+     - response.f_low_hz at the crossings and the 40 mismatch samples at the farthest case
+       (``doc/crossings.md``); ``doc/notes/bias-copy-corner-term.md``
+   * - 15
+     - The start-up figure read GPAIR, which follows M and so carries X's own R_eq C_hp settling (1.6 to 2 ms).
+       At slow GPAIR was 1.61 mV from its final value at 5 ms while the pair's gate-to-well voltage was within
+       0.22 mV. Any move of f_low downwards would fail the row with the resistor no slower.
+     - false failure
+     - vg_error_mv is the larger of the GREP error and the error of GPAIR - M. GPAIR's and X's absolute errors
+       are printed beside it as their own figures.
+     - startup.vg_error_mv, gpair_error_mv and x_error_mv at tt, slow and fast
+   * - 16
+     - f_high margins are thin: 5372 Hz at slow and 11303 Hz at fast, and the gain stage's GBW at fast is
+       0.47 MHz against its 0.75 to 1.5 MHz budget.
+     - degrades hf_corner margin
+     - f_high held at least 5 % inside 5 to 12 kHz at every corner and crossing.
+     - response.f_high_hz at tt, slow, fast and the crossings; gain_pm.ugb_hz
