@@ -17,9 +17,12 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
 op
+* A vector that fails to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
+let balanced = 0
 let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
 let vref_mv = 1000*(v(vcm) - v(xdut.vr))
-if (loop_error_mv > 1) | (vref_mv < 10) | (vref_mv > 100)
+let balanced = (loop_error_mv <= 1) & (vref_mv >= 10) & (vref_mv <= 100)
+if balanced < 0.5
   echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref"
   quit 1
 end

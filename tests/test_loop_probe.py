@@ -39,7 +39,7 @@ def probe_nodes(deck):
     return match.group(1), match.group(2)
 
 
-def known_loop(bench, gain, tmp_path, imbalance=0.0):
+def known_loop(bench, gain, tmp_path, imbalance=0.0, reference=0.03):
     """The bench's own probe and control block around an inverting two-pole loop of known return ratio."""
     deck = bench_deck(bench)
     receiving, driving = probe_nodes(deck)
@@ -52,6 +52,7 @@ EBUF third 0 second 0 1
 RPOLE2 third {driving} 1k
 CPOLE2 {driving} 0 {1 / (2 * math.pi * 1e3 * POLE_2)}
 CIN {receiving} 0 1p
+VCOMMON vcm 0 {0.5 + reference}
 VREPLICA vd 0 0.5
 VREFERENCE vr 0 {0.5 + imbalance}
 VPROBE {receiving} {driving} dc 0 ac {{vprobe}}
@@ -90,5 +91,13 @@ def test_no_crossing_fails(bench, tmp_path):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_unbalanced_loop_fails(bench, tmp_path):
     returncode, figures = known_loop(bench, GAIN, tmp_path, imbalance=0.02)
+    assert returncode != 0
+    assert "pm_deg" not in figures
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_reference_down_fails(bench, tmp_path):
+    # a transient op that never started leaves VD, VR and VCM together
+    returncode, figures = known_loop(bench, GAIN, tmp_path, reference=0.0)
     assert returncode != 0
     assert "pm_deg" not in figures

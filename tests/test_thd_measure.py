@@ -10,13 +10,14 @@ AMPLITUDE = 0.01  # at IN, for 0.1 V of fundamental out
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def measure(tmp_path, law, imbalance=0.0):
+def measure(tmp_path, law, imbalance=0.0, reference=0.03):
     """The thd bench's own control block on a memoryless stage out = law(v(in))."""
     netlist = f"""known distortion through the thd measurement
 VSIG sig 0 dc 0 ac 1 sin(0 10m 200)
 RSIG sig in 10k
 BSTAGE out 0 v = {law}
 RLOAD out 0 1meg
+VCOMMON vcm 0 {0.5 + reference}
 .subckt replica_loop
 VD vd 0 0.5
 VR vr 0 {0.5 + imbalance}
@@ -55,5 +56,11 @@ def test_clean_stage_reads_near_zero(tmp_path):
 
 def test_unbalanced_loop_fails(tmp_path):
     returncode, figures = measure(tmp_path, f"{GAIN}*v(in)", imbalance=0.02)
+    assert returncode != 0
+    assert "thd_pct" not in figures
+
+
+def test_reference_down_fails(tmp_path):
+    returncode, figures = measure(tmp_path, f"{GAIN}*v(in)", reference=0.0)
     assert returncode != 0
     assert "thd_pct" not in figures
