@@ -36,9 +36,12 @@ def simulate(bench, corner, samples=0):
             continue
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
+            if match.group(3).startswith("ngspice:"):
+                raise SystemExit(f"{bench} at {corner} did not run: {match.group(3)}")
             figures.update(PAIR.findall(match.group(3)))
-    if run.returncode != 0 or not figures:
-        raise SystemExit(f"{bench} at {corner} did not run:\n{run.stdout}\n{run.stderr}")
+    # signoff sim also exits non-zero on a missed row, which is recorded, not fatal
+    if not figures:
+        raise SystemExit(f"{bench} at {corner} gave no figures:\n{run.stdout}\n{run.stderr}")
     return figures, verdicts
 
 
