@@ -17,7 +17,13 @@ broke tt (115 mV off balance), so it was dropped.
 
 ## Fix
 
-`benches/response_core.sp` sets `.option rshunt=1e15`, which gives every node 1e15 Ohm to ground. That is under
-1 fA at these voltages, and it moved the tt corner by less than 0.002 Hz. The balance check after the operating
-point still guards every run. The extraction itself is a sign-off tool matter and is reported as such. The whole
-circuit's benches will meet the same nodes once the models configuration simulates the extracted core.
+- Both configurations set `rshunt=1e15` in their `[spice]` options, which gives every node 1e15 Ohm to ground.
+  That is under 1 fA at these voltages, and it moved the tt corner by less than 0.002 Hz.
+- At the ss crossing with 1.32 V and 10 C Newton still fails on the whole extracted circuit, where either cell
+  alone on its schematic converges. The default transient op lasts 10 us, far shorter than the replica loop and
+  X take to settle, so it ended 109 mV off balance. Both configurations now set `optran 1 1 1 10u 30m 0`, and the
+  loop_pm bench at that crossing then reads 66.5 deg against 67.5 deg on the schematic.
+- The balance check after every operating point fails closed and also requires 10 to 100 mV across Rref,
+  because a transient op that never starts leaves VD, VR and VCM together at zero.
+
+The extraction itself is a sign-off tool matter and is reported as such.
