@@ -1,122 +1,175 @@
 .subckt buffer VDD VSS IN INN OUT IB
 
-* BIAS
-XMB IB IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; 100 nA diode, gm/ID 23
+* SIZES
+.param wpair=10u lpair=5u      ; input unit, 75 nA at VGS 0.05 to 0.16 V, twelve a side
+.param wlong=1u llong=10u      ; NMOS mirror segment, two in series per unit, 100 nA a unit
+.param wcas=10u lcas=1u        ; cascode half of each NMOS mirror unit
+.param wbias=2u lbias=10u      ; PMOS bias segment, two in series, gm/ID near 11 at 100 nA
+.param wload=10u lload=10u     ; load segment, two in parallel by two in series a side
 
-* TAIL
-XMTA SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; eighteen diode units, 1.8 uA, gm/ID 23 so it saturates below 0.12 V
-XMTB SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTC SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTD SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTE SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTF SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTG SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTH SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTI SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTJ SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTK SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTL SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTM SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTN SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTO SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTP SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTQ SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTR SRC IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* PMOS BIAS
+XMB1 IB IB BM VDD sg13_lv_pmos w={wbias} l={lbias} as={wbias*0.34u} ad={wbias*0.34u} ps={2*(wbias+0.34u)} pd={2*(wbias+0.34u)}    ; 100 nA diode for the sink from hp_core
+XMB2 BM IB VDD VDD sg13_lv_pmos w={wbias} l={lbias} as={wbias*0.34u} ad={wbias*0.34u} ps={2*(wbias+0.34u)} pd={2*(wbias+0.34u)}
+XMC1 NBIAS IB CM VDD sg13_lv_pmos w={wbias} l={lbias} as={wbias*0.34u} ad={wbias*0.34u} ps={2*(wbias+0.34u)} pd={2*(wbias+0.34u)}    ; 1:1 copy into the NMOS diode
+XMC2 CM IB VDD VDD sg13_lv_pmos w={wbias} l={lbias} as={wbias*0.34u} ad={wbias*0.34u} ps={2*(wbias+0.34u)} pd={2*(wbias+0.34u)}
+
+* NMOS DIODE
+* Every NMOS mirror unit is self-cascoded as in hp_core, because the tail sits at 0.4 to 0.6 V and
+* plain 1/10 units copied 15 % high against the diode's 0.2 V.
+XNBC NBIAS NBIAS NC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XNBU NC NBIAS NM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XNBL NM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+
+* TAIL, EIGHTEEN UNITS
+* The tail's current noise moves SRC and reaches X through the pair's gate capacitance, so the
+* units run at gm/ID near 14 rather than in weak inversion.
+XMTC1 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC2 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC3 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC4 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC5 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC6 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC7 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC8 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC9 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC10 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC11 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC12 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC13 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC14 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC15 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC16 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC17 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTC18 SRC NBIAS TC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XMTU1 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU2 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU3 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU4 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU5 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU6 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU7 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU8 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU9 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU10 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU11 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU12 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU13 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU14 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU15 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU16 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU17 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTU18 TC NBIAS TM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL1 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL2 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL3 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL4 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL5 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL6 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL7 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL8 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL9 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL10 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL11 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL12 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL13 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL14 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL15 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL16 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL17 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XMTL18 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
 
 * INPUT PAIR
-* The pair area is a compromise. Flicker falls with area, but the shot noise of the IN gate tunnelling
-* current grows with it, and the 80 MOhm node X turns that current noise into voltage.
-* At L = 4 um the overlap tunnelling from STAGE1 into the IN gate offsets most of the channel tunnelling
-* out of it, so IN leaks 30 pA at most at tt, slow and fast. Shorter units add overlap capacitance at X.
-XM1A STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u    ; gm/ID 29 at 36 nA a unit, 1000 um2 a side
-XM1B STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1C STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1D STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1E STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1F STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1G STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1H STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1I STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1J STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1K STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1L STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1M STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1N STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1O STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1P STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1Q STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1R STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1S STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1T STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1U STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1V STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1W STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1X STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM1Y STAGE1 IN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2A MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2B MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2C MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2D MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2E MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2F MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2G MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2H MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2I MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2J MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2K MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2L MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2M MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2N MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2O MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2P MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2Q MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2R MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2S MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2T MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2U MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2V MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2W MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2X MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM2Y MIRROR INN SRC SRC sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* NMOS because at 75 nA a unit it sits at |VGS| of 0.05 to 0.16 V, where it tunnels far less
+* into IN than a PMOS unit does at its 0.2 to 0.3 V. The pair is drawn in an isolated p-well (XISO)
+* tied to SRC, so that its gate-to-body capacitance follows X instead of loading it.
+XM1A STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1B STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1C STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1D STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1E STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1F STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1G STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1H STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1I STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1J STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1K STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM1L STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2A MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2B MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2C MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2D MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2E MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2F MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2G MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2H MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2I MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2J MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2K MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XM2L MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
+XISO SRC VDD VSS isolbox w=50u l=50u    ; isolated p-well of the pair, about 2 pF to its n-well ring
 
 * LOAD MIRROR
-XM3A MIRROR MIRROR LOADA1 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; four in series, gm/ID 6.5 at 0.9 uA, 120 um2 for flicker
-XM3B LOADA1 MIRROR LOADA2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM3C LOADA2 MIRROR LOADA3 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM3D LOADA3 MIRROR VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM4A STAGE1 MIRROR LOADB1 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM4B LOADB1 MIRROR LOADB2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM4C LOADB2 MIRROR LOADB3 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM4D LOADB3 MIRROR VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* W/L 1 at 0.9 uA is as low a gm/ID as the pair's drain headroom allows at fs and 1.08 V (0.12 V at
+* 50 C). More area per side lowers its flicker but pulls the mirror pole under the loop crossing.
+XM3A MIRROR MIRROR LOADA VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM3B MIRROR MIRROR LOADA VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM3C LOADA MIRROR VDD VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM3D LOADA MIRROR VDD VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM4A STAGE1 MIRROR LOADB VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM4B STAGE1 MIRROR LOADB VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM4C LOADB MIRROR VDD VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
+XM4D LOADB MIRROR VDD VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
 
 * SECOND STAGE
-* XM6 is kept narrow and long so that STAGE1 sits near MIRROR and the low gm/ID load stays saturated.
-XM6 OUT STAGE1 VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 0.5 uA, gm/ID 10
-XM7A OUT IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; five diode units, 0.5 uA
-XM7B OUT IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM7C OUT IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM7D OUT IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM7E OUT IB VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* XM6 carries the load's current density, so STAGE1 sits at MIRROR and the IN side's drain stays
+* as low as the load allows. A larger XM6 moved STAGE1 up by 0.13 V at fast, which doubled the
+* drain overlap tunnelling into IN and gave 2.9 mV of systematic offset.
+XM6 OUT STAGE1 VDD VDD sg13_lv_pmos w=2.2u l=5u as=0.748p ad=0.748p ps=5.08u pd=5.08u    ; 0.4 uA, gm/ID near 12
+XM7C1 OUT NBIAS SC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}    ; four units, 0.4 uA
+XM7C2 OUT NBIAS SC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XM7C3 OUT NBIAS SC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XM7C4 OUT NBIAS SC VSS sg13_lv_nmos w={wcas} l={lcas} as={wcas*0.34u} ad={wcas*0.34u} ps={2*(wcas+0.34u)} pd={2*(wcas+0.34u)}
+XM7U1 SC NBIAS SM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7U2 SC NBIAS SM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7U3 SC NBIAS SM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7U4 SC NBIAS SM VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7L1 SM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7L2 SM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7L3 SM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
+XM7L4 SM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wlong*0.34u} ps={2*(wlong+0.34u)} pd={2*(wlong+0.34u)}
 
 * COMPENSATION
-* The nulling resistor is rppd because the 25 % corner spread of rhigh moves the zero off the output pole.
-* Rz sits just above 1/gm2 of XM6. At 310 kOhm the zero lifted the loop gain into a plateau and the
-* follower crossed at 850 kHz at slow with 43 deg; below about 220 kOhm the zero moves to the right half-plane.
-* Cc is large because the first-stage gm has nearly doubled and unity gain must stay below the load
-* mirror pole near 1 MHz.
-XRZ STAGE1 COMP VSS rppd w=0.5u l=495u b=0    ; 260 kOhm, set in the whole circuit for the gain stage's light input load
-XCC COMP OUT cap_cmim w=105u l=105u    ; 16.5 pF, unity gain 0.28 MHz at tt
+* Rz must stay above 1/gm of XM6, which holds at 198 to 215 kOhm over the corners, and within about
+* 90 kOhm of it, or the loop gain flattens into a plateau and crosses late. rppd moves by 10 % with its
+* own corner, so Rz is centred in that window, and Cc is 29 pF because the window widens as the
+* crossing falls.
+XRZ STAGE1 COMP VSS rppd w=0.5u l=487u b=0    ; 248 kOhm typical, 222 to 273 kOhm over the corners
+XCC COMP OUT buffer_miller
 
 * WIRE LOAD
 Cw_SRC SRC VSS 5f
 Cw_STAGE1 STAGE1 VSS 5f
 Cw_MIRROR MIRROR VSS 5f
 Cw_COMP COMP VSS 3f
-Cw_LOADA1 LOADA1 VSS 1f
-Cw_LOADA2 LOADA2 VSS 1f
-Cw_LOADA3 LOADA3 VSS 1f
-Cw_LOADB1 LOADB1 VSS 1f
-Cw_LOADB2 LOADB2 VSS 1f
-Cw_LOADB3 LOADB3 VSS 1f
+Cw_NBIAS NBIAS VSS 3f
+Cw_BM BM VSS 1f
+Cw_CM CM VSS 1f
+Cw_NC NC VSS 1f
+Cw_NM NM VSS 1f
+Cw_TC TC VSS 3f
+Cw_TM TM VSS 3f
+Cw_SC SC VSS 1f
+Cw_SM SM VSS 1f
+Cw_LOADA LOADA VSS 2f
+Cw_LOADB LOADB VSS 2f
 
-.ends
+.ends buffer
+
+* The kit allows at most 5625 um2 of MIM in one device, so the Miller capacitor is four plates in one
+* instance, which a fault patch can disconnect as a whole.
+.subckt buffer_miller TOP BOTTOM
+XCC1 TOP BOTTOM cap_cmim w=70u l=70u    ; 7.35 pF each
+XCC2 TOP BOTTOM cap_cmim w=70u l=70u
+XCC3 TOP BOTTOM cap_cmim w=70u l=70u
+XCC4 TOP BOTTOM cap_cmim w=70u l=70u
+.ends buffer_miller
