@@ -24,11 +24,13 @@ PAIR = re.compile(r"(\w+)=([^,=]+?)(?=, \w+=|$)")
 VERDICT = re.compile(r"^row (\w+), (met|missed) on the schematic: (.+?) at (\w+)")
 
 
-def simulate(bench, corner, samples=0):
-    """One signoff sim run; returns its figures and its row verdicts."""
+def simulate(bench, corner, samples=0, schematic=False):
+    """One signoff sim run; returns its figures, its row verdicts and the reason it failed, if it did."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
     run = subprocess.run(command, capture_output=True, text=True)
-    figures, verdicts = {}, []
+    figures, verdicts, failure = {}, [], None
     for line in run.stdout.splitlines():
         verdict = VERDICT.match(line)
         if verdict:
@@ -37,17 +39,26 @@ def simulate(bench, corner, samples=0):
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             if match.group(3).startswith("ngspice:"):
-                raise SystemExit(f"{bench} at {corner} did not run: {match.group(3)}")
-            figures.update(PAIR.findall(match.group(3)))
+                failure = match.group(3).split(";")[0]
+            else:
+                figures.update(PAIR.findall(match.group(3)))
     # signoff sim also exits non-zero on a missed row, which is recorded, not fatal
-    if not figures:
-        raise SystemExit(f"{bench} at {corner} gave no figures:\n{run.stdout}\n{run.stderr}")
-    return figures, verdicts
+    if not figures and failure is None:
+        failure = f"no figures ({run.stdout.strip().splitlines()[-1:] or run.stderr.strip()[-200:]})"
+    return figures, verdicts, failure
 
 
 def bench_column(bench, corners):
+    """Each run on the extracted core; one that fails is repeated on the schematic and marked so."""
     # one worker a bench, since a bench's runs share its folder
-    return bench, [simulate(bench, corner) for corner in corners]
+    column = []
+    for corner in corners:
+        figures, verdicts, failure = simulate(bench, corner)
+        if failure:
+            figures, verdicts, schematic_failure = simulate(bench, corner, schematic=True)
+            failure = (failure, schematic_failure)
+        column.append((figures, verdicts, failure))
+    return bench, column
 
 
 def main():
@@ -59,17 +70,22 @@ def main():
         results = dict(pool.map(lambda bench: bench_column(bench, names), BENCHES))
 
     table = {name: {} for name in names}
-    misses = []
+    misses, failures = [], []
     for bench, runs in results.items():
-        for name, (figures, verdicts) in zip(names, runs):
+        for name, (figures, verdicts, failure) in zip(names, runs):
             table[name][bench] = figures
             misses += [(name, row, value) for row, state, value, _ in verdicts if state == "missed"]
+            if failure:
+                failures.append((name, bench, *failure))
 
     def f_low(name):
         return float(table[name]["response"]["f_low_hz"])
 
-    farthest = max(names, key=lambda name: abs(f_low(name) - 100))
-    mismatch_figures, mismatch_verdicts = simulate("response", farthest, SAMPLES)
+    farthest = max((name for name in names if "f_low_hz" in table[name]["response"]),
+                   key=lambda name: abs(f_low(name) - 100))
+    mismatch_figures, mismatch_verdicts, mismatch_failure = simulate("response", farthest, SAMPLES)
+    if mismatch_failure:
+        failures.append((farthest, f"response, {SAMPLES} samples", mismatch_failure, "not run"))
     misses += [(farthest, row, value) for row, state, value, _ in mismatch_verdicts if state == "missed"]
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
@@ -79,9 +95,10 @@ def main():
     lines = [
         "# Crossings",
         "",
-        f"Written by `benches/crossings.py` (`make crossings`), run on {stamp}. Every figure is from the schematic",
-        "netlists with estimated wire loads. Each block's shortest bench runs once at each crossing of the",
-        "specification's ranges, and the noise bench runs at 50 C with the crossing's process, supply and passives.",
+        f"Written by `benches/crossings.py` (`make crossings`), run on {stamp}. Every figure is from the whole",
+        "circuit with hp_core and loop_ota extracted and the buffer and gain stage on their schematics, unless it is",
+        "marked (s). Each block's shortest bench runs once at each crossing of the specification's ranges, and the",
+        "noise bench runs at 50 C with the crossing's process, supply and passives.",
         "",
         "| Corner | Process | VDD (V) | Temp (C) | Passives | " + " | ".join(title for _, _, title, _ in COLUMNS) + " |",
         "|---" * (5 + len(COLUMNS)) + "|",
@@ -90,14 +107,30 @@ def main():
         name = corner["name"]
         cells = [name, corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]), corner.get("res", "typ")]
         for bench, figure, _, digits in COLUMNS:
-            cells.append(f"{float(table[name][bench][figure].split('..')[0]):.{digits}f}")
+            value = table[name][bench].get(figure)
+            marked = any(failed[:2] == (name, bench) for failed in failures)
+            text = f"{float(value.split('..')[0]):.{digits}f}" if value else "none"
+            cells.append(text + (" (s)" if marked and value else ""))
         lines.append("| " + " | ".join(cells) + " |")
 
     lines += [
         "",
+        "A figure marked (s) is from the schematic netlists of all four blocks, because the operating point of the",
+        "whole circuit with the extracted core did not converge there (listed below).",
+        "",
         f"The case whose f_low lies farthest from 100 Hz is {farthest} ({f_low(farthest):.1f} Hz). Its {SAMPLES}",
-        f"fixed-seed mismatch samples give f_low from {mismatch_figures['f_low_hz'].split('(')[0]} Hz, and",
-        f"a share of {mismatch_figures['f_low_in_band']} inside 60 to 160 Hz.",
+        f"fixed-seed mismatch samples give f_low from {mismatch_figures.get('f_low_hz', 'none').split('(')[0]} Hz,",
+        f"and a share of {mismatch_figures.get('f_low_in_band', 'none')} inside 60 to 160 Hz.",
+        "",
+        "## Runs that did not converge on the extracted core",
+        "",
+    ]
+    if failures:
+        lines += [f"- {bench} at {name}: {extracted}; on the schematic: {schematic or 'ran'}"
+                  for name, bench, extracted, schematic in failures]
+    else:
+        lines.append("Every run converged on the extracted core.")
+    lines += [
         "",
         "## Missed rows",
         "",
@@ -115,7 +148,7 @@ def main():
     with open(REPORT, "w") as report:
         report.write("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 1 if binding else 0
+    return 1 if binding or failures else 0
 
 
 if __name__ == "__main__":

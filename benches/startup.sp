@@ -2,7 +2,6 @@ goanna-bridge start-up bench
 .include cells/goanna_bridge.spice
 
 * 10 US RAMP ON SUPPLY, MID-RAIL AND BIAS CURRENT
-* The dc values give the settled point for op, the ramps drive tran.
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 VCMS vcms 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
 RCM vcms vcm 1k
@@ -18,22 +17,13 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
 save vcm xdut.grep xdut.gpair xdut.xcore.m xdut.x xdut.vd xdut.vr
-op
-* A vector that fails to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
-let balanced = 0
-let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
-let vref_mv = 1000*(v(vcm) - v(xdut.vr))
-let balanced = (loop_error_mv <= 1) & (vref_mv >= 10) & (vref_mv <= 100)
-if balanced < 0.5
-  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref"
-  quit 1
-end
-let grep_final = v(xdut.grep)
-let gpair_final = v(xdut.gpair)
-let well_final = v(xdut.gpair) - v(xdut.xcore.m)
-let x_final = v(xdut.x)
-set settled = $curplot
-tran 1u 5m
+
+* The final values are taken at 25 ms of the same ramp, not from an operating point, because the
+* transient fallback of a failed op starts every source from its zero time value. X, M and GPAIR settle
+* with R_eq C_hp (about 2 ms), and the 20 ms and 25 ms values must agree to show it.
+tran 1u 25m
+let settled = 0
+let well_v = v(xdut.gpair) - v(xdut.xcore.m)
 let grep_5ms = -1
 let gpair_5ms = -1
 let m_5ms = -1
@@ -42,11 +32,31 @@ meas tran grep_5ms find v(xdut.grep) at=5m
 meas tran gpair_5ms find v(xdut.gpair) at=5m
 meas tran m_5ms find v(xdut.xcore.m) at=5m
 meas tran x_5ms find v(xdut.x) at=5m
+meas tran grep_20ms find v(xdut.grep) at=20m
+meas tran grep_final find v(xdut.grep) at=25m
+meas tran well_20ms find well_v at=20m
+meas tran well_final find well_v at=25m
+meas tran gpair_final find v(xdut.gpair) at=25m
+meas tran x_final find v(xdut.x) at=25m
+meas tran vd_final find v(xdut.vd) at=25m
+meas tran vr_final find v(xdut.vr) at=25m
+meas tran vcm_final find v(vcm) at=25m
+
+* A vector that fails to evaluate leaves settled at 0, so the run stops rather than going on unchecked.
+let loop_error_mv = 1000*abs(vd_final - vr_final)
+let vref_mv = 1000*(vcm_final - vr_final)
+let drift_mv = 1000*(abs(grep_final - grep_20ms) + abs(well_final - well_20ms))
+let settled = (loop_error_mv <= 1) & (vref_mv >= 10) & (vref_mv <= 100) & (drift_mv <= 0.05)
+if settled < 0.5
+  echo "start-up did not settle: loop $&loop_error_mv mV from balance, $&vref_mv mV across Rref, drift $&drift_mv mV"
+  quit 1
+end
+
 if (grep_5ms >= 0) & (gpair_5ms >= 0) & (m_5ms >= 0) & (x_5ms >= 0)
-  let grep_error_mv = 1000*abs(grep_5ms - {$settled}.grep_final)
-  let gpair_well_error_mv = 1000*abs(gpair_5ms - m_5ms - {$settled}.well_final)
-  let gpair_error_mv = 1000*abs(gpair_5ms - {$settled}.gpair_final)
-  let x_error_mv = 1000*abs(x_5ms - {$settled}.x_final)
+  let grep_error_mv = 1000*abs(grep_5ms - grep_final)
+  let gpair_well_error_mv = 1000*abs(gpair_5ms - m_5ms - well_final)
+  let gpair_error_mv = 1000*abs(gpair_5ms - gpair_final)
+  let x_error_mv = 1000*abs(x_5ms - x_final)
   let vg_error_mv = grep_error_mv
   if gpair_well_error_mv > grep_error_mv
     let vg_error_mv = gpair_well_error_mv

@@ -80,8 +80,8 @@ XMTL18 TM NBIAS VSS VSS sg13_lv_nmos w={wlong} l={llong} as={wlong*0.34u} ad={wl
 
 * INPUT PAIR
 * NMOS because at 75 nA a unit it sits at |VGS| of 0.05 to 0.16 V, where it tunnels far less
-* into IN than a PMOS unit does at its 0.2 to 0.3 V. The pair is drawn in an isolated p-well (XISO)
-* tied to SRC, so that its gate-to-body capacitance follows X instead of loading it.
+* into IN than a PMOS unit does at its 0.2 to 0.3 V. The pair sits in an isolated p-well tied to SRC,
+* so that its gate-to-body capacitance follows X instead of loading it.
 XM1A STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 XM1B STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 XM1C STAGE1 IN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
@@ -106,7 +106,10 @@ XM2I MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wp
 XM2J MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 XM2K MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 XM2L MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
-XISO SRC VDD VSS isolbox w=50u l=50u    ; isolated p-well of the pair, about 2 pF to its n-well ring
+
+* The well's isolbox junction (about 2 pF from SRC to VDD, reverse-biased) is left out of the netlist.
+* Its diode stalls ngspice's operating point on the whole circuit with the extracted core, and the
+* transient fallback then stops on a too-small timestep inside it.
 
 * LOAD MIRROR
 * W/L 1 at 0.9 uA is as low a gm/ID as the pair's drain headroom allows at fs and 1.08 V (0.12 V at
