@@ -120,8 +120,9 @@ A review of the first landed circuit worked four more cases through it at the co
        ``fnto = 1.85``, so the pair's channel gives 1.85 times a resistor's thermal noise at zero drain-source
        voltage, and the buffer's input pair adds the shot noise of its gross gate tunnelling at X.
      - blocks noise
-     - f_low is placed lower in its window once its transistor-corner term is gone, and the buffer's gate
-       current at X is cut. The split that closes is core 16.2 to 16.5, buffer 4.5, gain 4 and loop 0.5 uVrms.
+     - f_low is placed lower in its window once its transistor-corner term is gone, and the buffer's input pair
+       moves to NMOS, which cuts its gross gate current at X from 266 pA to 10.5 pA at fast. At fast the split is
+       now core 16.45, buffer 4.04, gain 4.42 and loop 0.22 uVrms, 17.53 in all.
      - noise.in_uvrms at tt, slow and fast; the noise column of ``doc/crossings.md``
    * - 14
      - f_low spreads by 1.45 at 50 C, from 75.7 Hz (tt, wcs) to 109.8 Hz (ff, 1.08 V, bcs). C_hp gives 1.22 of it,

@@ -62,7 +62,56 @@ every whole-circuit bench there simulates the extracted hp_core and loop_ota wit
 their schematics. `layout/rule_check.py` (`make rules`) measures LU.b and the wide-line spacing rules on both
 cells apart from the kit's deck.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Figures from the whole `signoff run signoff/goanna.toml` and `signoff run signoff/hp_core.toml` of 2026-12-24.
+In every whole-circuit bench hp_core and loop_ota are extracted from their layout (capacitance only) and the
+buffer and gain stage are schematics with estimated wire loads; signoff labels such a mix "met on the schematic".
+Start-up figures come from `signoff sim signoff/goanna.toml startup` at each corner on the same netlists, after
+the bench took its final values from the ramp itself. Noise is taken at 50 C on each process corner.
+
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| hp_corner (Hz) | 60 to 160 | 79.9 | 71.5 | 93.6 | extracted core | met |
+| hp_corner_extracted (Hz), hp_core.toml | 60 to 160 | 79.9 | 71.5 | 93.6 | extracted core | met |
+| hp_mismatch (share of 40 in 60 to 160 Hz) | at least 0.95 | 1.0 | 1.0 | 1.0 | extracted core | met |
+| hf_corner (Hz) | 5000 to 12000 | 7552 | 5335 | 11248 | extracted core | met |
+| gain_typ (dB) | 19.8 to 20.2 | 19.95 | | | extracted core | met |
+| gain (dB) | 19.5 to 20.5 | 19.95 | 19.91 | 19.91 | extracted core | met |
+| thd (%) | at most 1 | 0.168 | 0.199 | 0.204 | extracted core | met |
+| noise (uVrms, 50 C) | at most 18 | 15.64 | 14.27 | 17.53 | extracted core | met |
+| power (uW) | at most 7 | 6.45 | | | extracted core | met |
+| startup (mV) | at most 2 | 0.028 | 0.058 | 0.011 | extracted core | met |
+| loop_pm (deg) | at least 50 | 71.6 | 68.4 | 73.3 | extracted core | met |
+| buffer_pm (deg) | at least 50 | 102.5 | 90.6 | 73.9 | extracted core | met |
+| gain_pm (deg) | at least 50 | 67.5 | 62.5 | 64.2 | extracted core | met |
+| model_agreement (%) | at most 10 | | | | | pending, model not built |
+| hp_corner_stretch (Hz), stretch | 80 to 125 | 79.9 | 71.5 | 93.6 | extracted core | missed at tt and slow |
+| hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 65.5 lowest | | extracted core | missed at slow |
+
+f_low is placed low in its window on purpose. The pair's channel gives 1.85 times a resistor's thermal noise
+(`doc/notes/pseudo-resistor-noise.md`), and its share of the noise grows as the square root of f_low, so the
+stretch band's lower edge is given up to meet the binding noise row at fast. At fast the noise splits into core
+16.45, buffer 4.04, gain stage 4.42 and loop 0.22 uVrms.
+
+The start-up row reads the replica gate GREP and the pair's gate-to-well voltage GPAIR - M, whichever is larger.
+GPAIR itself follows M and so carries X's own R_eq C_hp settling, which does not move the resistor. The bench
+prints both absolute errors beside the row's figure (at slow 0.44 mV for GPAIR and 1.0 mV for X).
+
+OUT's DC offset from VCM (`out_offset_mv` of the power bench, no row) is -4.1 mV at tt, -1.8 mV at slow and
+-2.4 mV at fast. The NMOS buffer input draws only 1 to 3 pA from X, so the offset is now set by the core and the
+gain stage instead of the buffer's gate current.
+
+Every open item, with its figure and reason, is in `signoff/pending`, which CI prints. The crossings of the
+specification's ranges are recorded in `doc/crossings.md`.
+
+## Known limits
+
+- The buffer's input pair sits in an isolated p-well, but the well's isolbox junction is left out of its netlist,
+  because its diode stalls ngspice's operating point on the whole circuit (`doc/notes/buffer-isolbox-convergence.md`).
+- The extracted core needs `rshunt=1e15` and a 30 ms transient fallback for its operating point at some corners
+  and mismatch samples. Every bench refuses an operating point that is off loop balance or whose reference is
+  down (`doc/notes/resistor-body-nodes.md`).
 
 ## Set-up on a fresh machine
 
