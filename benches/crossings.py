@@ -21,7 +21,8 @@ COLUMNS = [
 
 FIGURES = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.+)$")
 PAIR = re.compile(r"(\w+)=([^,=]+?)(?=, \w+=|$)")
-VERDICT = re.compile(r"^row (\w+), (met|missed) on the schematic: (.+?) at (\w+)")
+MISMATCH = re.compile(r"^(\w+) (\w+) mismatch: (.+)$")
+VERDICT = re.compile(r"^row (\w+), (met|missed) on the [\w ]+?: (.+)$")
 
 
 def simulate(bench, corner, samples=0, schematic=False):
@@ -35,6 +36,10 @@ def simulate(bench, corner, samples=0, schematic=False):
         verdict = VERDICT.match(line)
         if verdict:
             verdicts.append(verdict.groups())
+            continue
+        spread = MISMATCH.match(line)
+        if spread and spread.group(1) == bench and spread.group(2) == corner:
+            figures.update({f"{name}_spread": value for name, value in PAIR.findall(spread.group(3))})
             continue
         match = FIGURES.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
@@ -74,7 +79,7 @@ def main():
     for bench, runs in results.items():
         for name, (figures, verdicts, failure) in zip(names, runs):
             table[name][bench] = figures
-            misses += [(name, row, value) for row, state, value, _ in verdicts if state == "missed"]
+            misses += [(name, row, value) for row, state, value in verdicts if state == "missed"]
             if failure:
                 failures.append((name, bench, *failure))
 
@@ -86,7 +91,7 @@ def main():
     mismatch_figures, mismatch_verdicts, mismatch_failure = simulate("response", farthest, SAMPLES)
     if mismatch_failure:
         failures.append((farthest, f"response, {SAMPLES} samples", mismatch_failure, "not run"))
-    misses += [(farthest, row, value) for row, state, value, _ in mismatch_verdicts if state == "missed"]
+    misses += [(farthest, row, value) for row, state, value in mismatch_verdicts if state == "missed"]
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
@@ -95,10 +100,11 @@ def main():
     lines = [
         "# Crossings",
         "",
-        f"Written by `benches/crossings.py` (`make crossings`), run on {stamp}. Every figure is from the whole",
-        "circuit with hp_core and loop_ota extracted and the buffer and gain stage on their schematics, unless it is",
-        "marked (s). Each block's shortest bench runs once at each crossing of the specification's ranges, and the",
-        "noise bench runs at 50 C with the crossing's process, supply and passives.",
+        f"Written by `benches/crossings.py` (`make crossings`), run on {stamp}. Every figure is from the whole "
+        "circuit with hp_core and loop_ota extracted and the buffer and gain stage on their schematics, unless it is "
+        "marked (s). Each block's shortest bench runs once at each crossing of the specification's ranges, and the "
+        "noise bench runs at 50 C with the crossing's process, supply and passives. Row verdicts are signoff's own, "
+        "which calls any netlist with a schematic block in it \"the schematic\".",
         "",
         "| Corner | Process | VDD (V) | Temp (C) | Passives | " + " | ".join(title for _, _, title, _ in COLUMNS) + " |",
         "|---" * (5 + len(COLUMNS)) + "|",
@@ -115,12 +121,12 @@ def main():
 
     lines += [
         "",
-        "A figure marked (s) is from the schematic netlists of all four blocks, because the operating point of the",
+        "A figure marked (s) is from the schematic netlists of all four blocks, because the operating point of the "
         "whole circuit with the extracted core did not converge there (listed below).",
         "",
-        f"The case whose f_low lies farthest from 100 Hz is {farthest} ({f_low(farthest):.1f} Hz). Its {SAMPLES}",
-        f"fixed-seed mismatch samples give f_low from {mismatch_figures.get('f_low_hz', 'none').split('(')[0]} Hz,",
-        f"and a share of {mismatch_figures.get('f_low_in_band', 'none')} inside 60 to 160 Hz.",
+        f"The case whose f_low lies farthest from 100 Hz is {farthest} ({f_low(farthest):.1f} Hz). Its {SAMPLES} "
+        f"fixed-seed mismatch samples give f_low from {mismatch_figures.get('f_low_hz_spread', 'none')} Hz, "
+        f"and a share of {mismatch_figures.get('f_low_in_band_spread', 'none')} inside 60 to 160 Hz.",
         "",
         "## Runs that did not converge on the extracted core",
         "",
