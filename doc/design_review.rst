@@ -145,5 +145,7 @@ A review of the first landed circuit worked four more cases through it at the co
      - f_high margins are thin: 5372 Hz at slow and 11303 Hz at fast, and the gain stage's GBW at fast is
        0.47 MHz against its 0.75 to 1.5 MHz budget.
      - degrades hf_corner margin
-     - f_high held at least 5 % inside 5 to 12 kHz at every corner and crossing.
+     - f_high held at least 5 % inside 5 to 12 kHz at every corner and crossing (5335 to 11249 Hz). The GBW
+       band is replaced by that window, because a crossing that is lowest where Rf Cf is shortest narrows the
+       f_high spread.
      - response.f_high_hz at tt, slow, fast and the crossings; gain_pm.ugb_hz

@@ -105,6 +105,28 @@ gain stage instead of the buffer's gate current.
 Every open item, with its figure and reason, is in `signoff/pending`, which CI prints. The crossings of the
 specification's ranges are recorded in `doc/crossings.md`.
 
+## Budgets that moved
+
+- The gain stage's crossing was budgeted at 0.75 to 1.5 MHz at every corner. It now reads 0.41 MHz at tt,
+  0.62 MHz at slow and 0.30 MHz at fast (`ugb_hz` of the gain_pm bench). Above the Rf Cf pole the op-amp adds
+  (G - 1)/(2 pi GBW) to Rf Cf, and the crossing is lowest at fast, where Rf Cf is shortest, and highest at slow,
+  where Rf Cf is longest. That narrows the f_high spread instead of widening it, so the budget is now the f_high
+  window held 5 % inside 5 to 12 kHz (5250 to 11400 Hz) at every corner and crossing. The runs give 5335 Hz at
+  slow and 11249 Hz at ss with bcs passives at 50 C (`doc/crossings.md`).
+- R_eq is about 95 MOhm at tt instead of 80 MOhm, because f_low is placed at 80 Hz at tt for the noise row.
+
+## Own checks and planted faults
+
+`make rules` runs `layout/rule_check.py` on both drawn cells. On 2026-12-24 the worst LU.b distance was 7.5 um
+in hp_core and 18.1 um in loop_ota (limit 20 um), and no wide-line spacing case came under its rule. Its tests
+write their layouts at test time (`tests/cases/rule_layouts.py`).
+
+| Fault | Configuration | Must fail |
+|---|---|---|
+| C_hp of one unit instead of four, netlist and drawing (`tests/faults/chp_one_unit.patch`) | hp_core.toml | hp_corner_extracted |
+| the pair's well strapped to VCM in the drawing (`tests/faults/pair_well_vcm.patch`) | hp_core.toml | lvs |
+| the buffer's Miller capacitor left open (`tests/faults/buffer_miller_open.patch`) | goanna.toml | buffer_pm |
+
 ## Known limits
 
 - The buffer's input pair sits in an isolated p-well, but the well's isolbox junction is left out of its netlist,
