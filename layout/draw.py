@@ -232,6 +232,15 @@ class Sheet:
     def contact(self, x, y):
         self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
+    def ptap_strip(self, left, y0, y1):
+        """Contacted substrate tie, TAP wide, from y0 to y1."""
+        self.box(ACTIV, left, y0, left + TAP, y1)
+        self.box(METAL[1], left, y0, left + TAP, y1)
+        self.box(PSD, left - 0.1, y0, left + TAP + 0.1, y1)
+        count = int((y1 - y0 - 0.6) / CONTACT_PITCH)
+        for index in range(count + 1):
+            self.contact(left + TAP / 2, y0 + 0.3 + index * (y1 - y0 - 0.6) / count)
+
     def write(self):
         out = gdstk.Library(unit=1e-6, precision=1e-9)
         out.add(self.cell, *self.cell.dependencies(True))
@@ -530,13 +539,7 @@ def mirror_array(sheet, x0, y0):
              last + width + TAP_MARGIN, top_row + cas_height + 0.18 + TAP_MARGIN)
     ring = sheet.ring(*inner, well=False)
     for column in range(1, len(MIRROR_COLUMNS)):
-        left = x0 + column * column_pitch - TAP_MARGIN - TAP
-        sheet.box(ACTIV, left, inner[1], left + TAP, inner[3])
-        sheet.box(METAL[1], left, inner[1], left + TAP, inner[3])
-        sheet.box(PSD, left - 0.1, inner[1], left + TAP + 0.1, inner[3])
-        count = int((inner[3] - inner[1] - 0.6) / CONTACT_PITCH)
-        for index in range(count + 1):
-            sheet.contact(left + TAP / 2, inner[1] + 0.3 + index * (inner[3] - inner[1] - 0.6) / count)
+        sheet.ptap_strip(x0 + column * column_pitch - TAP_MARGIN - TAP, inner[1], inner[3])
 
     # CHANNEL
     tracks = {net: ring[3] + 1.0 + index * 0.6 for index, net in enumerate(CHANNEL)}
@@ -638,12 +641,7 @@ def follower_block(sheet, x0, y0):
              second[0].x1 + TAP_MARGIN, first[0].y1 + 0.18 + TAP_MARGIN)
     ring = sheet.ring(*inner, well=False)
     divider = second[0].x0 - TAP_MARGIN - TAP
-    sheet.box(ACTIV, divider, inner[1], divider + TAP, inner[3])
-    sheet.box(METAL[1], divider, inner[1], divider + TAP, inner[3])
-    sheet.box(PSD, divider - 0.1, inner[1], divider + TAP + 0.1, inner[3])
-    count = int((inner[3] - inner[1] - 0.6) / CONTACT_PITCH)
-    for index in range(count + 1):
-        sheet.contact(divider + TAP / 2, inner[1] + 0.3 + index * (inner[3] - inner[1] - 0.6) / count)
+    sheet.ptap_strip(divider, inner[1], inner[3])
 
     exits = {}
     exit_top = ring[3] + 0.6
