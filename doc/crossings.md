@@ -1,9 +1,6 @@
 # Crossings
 
-Written by `benches/crossings.py` (`make crossings`), run on 2026-12-24 at commit bdf6cde. Every figure is from the whole
-circuit with hp_core and loop_ota extracted and the buffer and gain stage on their schematics, unless it is
-marked (s). Each block's shortest bench runs once at each crossing of the specification's ranges, and the
-noise bench runs at 50 C with the crossing's process, supply and passives.
+Written by `benches/crossings.py` (`make crossings`), run on 2026-12-24 at commit 93f6d63. Every figure is from the whole circuit with hp_core and loop_ota extracted and the buffer and gain stage on their schematics, unless it is marked (s). Each block's shortest bench runs once at each crossing of the specification's ranges, and the noise bench runs at 50 C with the crossing's process, supply and passives. Row verdicts are signoff's own, which calls any netlist with a schematic block in it "the schematic".
 
 | Corner | Process | VDD (V) | Temp (C) | Passives | f_low (Hz) | f_high (Hz) | loop PM (deg) | buffer PM (deg) | gain PM (deg) | noise at 50 C (uV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -19,12 +16,9 @@ noise bench runs at 50 C with the crossing's process, supply and passives.
 | fs_lo | fs | 1.08 | 50 | typ | 79.2 | 7738 | 74.7 | 95.6 | 68.6 | 15.72 |
 | fs_hi | fs | 1.32 | 50 | typ | 78.9 | 7751 | 73.9 | 98.0 | 68.2 | 15.66 |
 
-A figure marked (s) is from the schematic netlists of all four blocks, because the operating point of the
-whole circuit with the extracted core did not converge there (listed below).
+A figure marked (s) is from the schematic netlists of all four blocks, because the operating point of the whole circuit with the extracted core did not converge there (listed below).
 
-The case whose f_low lies farthest from 100 Hz is ss_wcs_hot (67.4 Hz). Its 40
-fixed-seed mismatch samples give f_low from 67.4 Hz,
-and a share of 1 inside 60 to 160 Hz.
+The case whose f_low lies farthest from 100 Hz is ss_wcs_hot (67.4 Hz). Its 40 fixed-seed mismatch samples give f_low from 62.523..73.231(sigma 2.68) Hz, and a share of 1 inside 60 to 160 Hz.
 
 ## Runs that did not converge on the extracted core
 
@@ -36,13 +30,13 @@ No binding row is missed at any crossing.
 
 Stretch rows, which gate nothing:
 
-- hp_corner_stretch at ss_cold_hi: 70.8696 Hz (at least 80,
-- hp_corner_stretch at tt_wcs_hot: 67.6342 Hz (at least 80,
-- hp_corner_stretch at ss_wcs_hot: 67.3999 Hz (at least 80,
-- hp_corner_stretch at ff_wcs_cold: 72.0138 Hz (at least 80,
-- hp_corner_stretch at sf_lo: 78.808 Hz (at least 80,
-- hp_corner_stretch at sf_hi: 78.377 Hz (at least 80,
-- hp_corner_stretch at fs_lo: 79.2376 Hz (at least 80,
-- hp_corner_stretch at fs_hi: 78.9279 Hz (at least 80,
-- hp_corner_stretch at ss_wcs_hot: 67.3999 Hz (at least 80,
-- hp_mismatch_stretch at ss_wcs_hot: 62.5231 Hz (at least 70,
+- hp_corner_stretch at ss_cold_hi: 70.8696 Hz (at least 80, at most 125) at ss_cold_hi
+- hp_corner_stretch at tt_wcs_hot: 67.6342 Hz (at least 80, at most 125) at tt_wcs_hot
+- hp_corner_stretch at ss_wcs_hot: 67.3999 Hz (at least 80, at most 125) at ss_wcs_hot
+- hp_corner_stretch at ff_wcs_cold: 72.0138 Hz (at least 80, at most 125) at ff_wcs_cold
+- hp_corner_stretch at sf_lo: 78.808 Hz (at least 80, at most 125) at sf_lo
+- hp_corner_stretch at sf_hi: 78.377 Hz (at least 80, at most 125) at sf_hi
+- hp_corner_stretch at fs_lo: 79.2376 Hz (at least 80, at most 125) at fs_lo
+- hp_corner_stretch at fs_hi: 78.9279 Hz (at least 80, at most 125) at fs_hi
+- hp_corner_stretch at ss_wcs_hot: 67.3999 Hz (at least 80, at most 125) at ss_wcs_hot
+- hp_mismatch_stretch at ss_wcs_hot: 62.5231 Hz (at least 70, at most 140) at ss_wcs_hot sample 15; 40 values from 62.523 to 73.231, 33 outside
