@@ -64,11 +64,10 @@ cells apart from the kit's deck.
 
 ## Results
 
-Figures from the whole `signoff run signoff/goanna.toml` and `signoff run signoff/hp_core.toml` of 2026-12-24.
-In every whole-circuit bench hp_core and loop_ota are extracted from their layout (capacitance only) and the
-buffer and gain stage are schematics with estimated wire loads; signoff labels such a mix "met on the schematic".
-Start-up figures come from `signoff sim signoff/goanna.toml startup` at each corner on the same netlists, after
-the bench took its final values from the ramp itself. Noise is taken at 50 C on each process corner.
+Figures from the whole `signoff run signoff/goanna.toml` and `signoff run signoff/hp_core.toml` in `.ci/run` on a
+clean clone (2026-12-24, 501 s on 8 cores). In every whole-circuit bench hp_core and loop_ota are extracted from
+their layout (capacitance only) and the buffer and gain stage are schematics with estimated wire loads; signoff
+labels such a mix "met on the schematic". Noise is taken at 50 C on each process corner.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
