@@ -34,14 +34,14 @@ tables-update: tables
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-typical:
+typical: layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
-crossings: $(PYTHON)
+crossings: layout
 	$(PYTHON) benches/crossings.py
 
 layout: $(PYTHON)
