@@ -2,10 +2,10 @@ goanna-bridge start-up bench
 .include cells/goanna_bridge.spice
 
 * 10 US RAMP ON SUPPLY, MID-RAIL AND BIAS CURRENT
-VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-VCMS vcms 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
+VDD vdd 0 pwl(0 0 10u {vdd})
+VCMS vcms 0 pwl(0 0 10u {vdd/2})
 RCM vcms vcm 1k
-IB vdd ibias dc 200n pwl(0 0 10u 200n)
+IB vdd ibias pwl(0 0 10u 200n)
 
 * IDLE INPUT AND LOAD
 VSIG sig vcms dc 0
