@@ -16,15 +16,31 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save in out vcm xdut.vd xdut.vr
+save in out vcm xdut.vd xdut.vr vdd xdut.x xdut.vctl
+* OPERATING POINT
+* ngspice's own transient fallback starts where failed gmin and source stepping left the nodes, and can stop
+* there unsettled. A draw that stepping cannot solve is therefore reset and powered on from zero for 30 ms.
+* loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the loop may sit up to 3 mV (eight
+* sigma) from balance, while the wrong states seen sat 25 mV or more off. A vector that fails to evaluate
+* leaves balanced at 0, so the run stops rather than going on unchecked.
+set op_fallback = 0
 op
-* A vector that fails to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
-let balanced = 0
-let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
-let vref_mv = 1000*(v(vcm) - v(xdut.vr))
-let balanced = (loop_error_mv <= 1) & (vref_mv >= 10) & (vref_mv <= 100)
+repeat 2
+  let balanced = 0
+  let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+  let vref_mv = 1000*(v(vcm) - v(xdut.vr))
+  let x_offset_mv = 1000*(v(xdut.x) - v(vcm))
+  let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (abs(x_offset_mv) <= 20) & (v(xdut.vctl) >= 0.1) & (v(xdut.vctl) <= v(vdd) - 0.1)
+  if (balanced > 0.5) | ($op_fallback > 0.5)
+    break
+  end
+  set op_fallback = 1
+  reset
+  optran 0 0 0 10u 30m 0
+  op
+end
 if balanced < 0.5
-  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref"
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X $&x_offset_mv mV from VCM"
   quit 1
 end
 tran 2u 10m

@@ -55,6 +55,7 @@ CIN {receiving} 0 1p
 VCOMMON vcm 0 {0.5 + reference}
 VREPLICA vd 0 0.5
 VREFERENCE vr 0 {0.5 + imbalance}
+VHIGHPASS x vcm dc 0
 VPROBE {receiving} {driving} dc 0 ac {{vprobe}}
 IPROBE 0 {receiving} dc 0 ac {{iprobe}}
 {control_block(deck)}
