@@ -10,6 +10,13 @@ REPORT = "doc/crossings.md"
 BENCHES = ["response", "loop_pm", "buffer_pm", "gain_pm", "noise"]
 SAMPLES = 40
 
+# long mismatch runs at the sign-off extremes, on draws apart from CI's
+WIDE_CORNERS = ["slow", "fast"]
+WIDE_SAMPLES = 200
+WIDE_SEED = 2026
+WIDE_FIGURES = [("f_low_hz", "f_low (Hz)"), ("loop_error_mv", "loop error (mV)"),
+                ("vd_minus_vr_mv", "VD - VR (mV)"), ("op_fallback", "power-on fallback")]
+
 COLUMNS = [
     ("response", "f_low_hz", "f_low (Hz)", 1),
     ("response", "f_high_hz", "f_high (Hz)", 0),
@@ -22,20 +29,27 @@ COLUMNS = [
 FIGURES = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.+)$")
 PAIR = re.compile(r"(\w+)=([^,=]+?)(?=, \w+=|$)")
 MISMATCH = re.compile(r"^(\w+) (\w+) mismatch: (.+)$")
+FAILED_SAMPLES = re.compile(r"^(\w+) (\w+) mismatch: (\d+) of (\d+) runs failed")
 VERDICT = re.compile(r"^row (\w+), (met|missed) on the [\w ]+?: (.+)$")
 
 
-def simulate(bench, corner, samples=0, schematic=False):
+def simulate(bench, corner, samples=0, schematic=False, seed=None):
     """One signoff sim run; returns its figures, its row verdicts and the reason it failed, if it did."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples)]
     if schematic:
         command.append("--schematic")
+    if seed is not None:
+        command += ["--seed", str(seed)]
     run = subprocess.run(command, capture_output=True, text=True)
     figures, verdicts, failure = {}, [], None
     for line in run.stdout.splitlines():
         verdict = VERDICT.match(line)
         if verdict:
             verdicts.append(verdict.groups())
+            continue
+        failed = FAILED_SAMPLES.match(line)
+        if failed and failed.group(1) == bench and failed.group(2) == corner:
+            figures["failed_samples"] = failed.group(3)
             continue
         spread = MISMATCH.match(line)
         if spread and spread.group(1) == bench and spread.group(2) == corner:
@@ -93,6 +107,12 @@ def main():
         failures.append((farthest, f"response, {SAMPLES} samples", mismatch_failure, "not run"))
     misses += [(farthest, row, value) for row, state, value in mismatch_verdicts if state == "missed"]
 
+    wide = {corner: simulate("response", corner, WIDE_SAMPLES, seed=WIDE_SEED) for corner in WIDE_CORNERS}
+    for corner, (figures, _, failure) in wide.items():
+        if failure or "failed_samples" in figures:
+            reason = failure or f"{figures['failed_samples']} of {WIDE_SAMPLES} samples gave no figure"
+            failures.append((corner, f"response, {WIDE_SAMPLES} samples", reason, "not run"))
+
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
     stamp = f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell or bench changes" if dirty else "")
@@ -127,6 +147,21 @@ def main():
         f"The case whose f_low lies farthest from 100 Hz is {farthest} ({f_low(farthest):.1f} Hz). Its {SAMPLES} "
         f"fixed-seed mismatch samples give f_low from {mismatch_figures.get('f_low_hz_spread', 'none')} Hz, "
         f"and a share of {mismatch_figures.get('f_low_in_band_spread', 'none')} inside 60 to 160 Hz.",
+        "",
+        f"## {WIDE_SAMPLES} mismatch samples at slow and fast",
+        "",
+        f"The response bench runs {WIDE_SAMPLES} samples at each sign-off extreme with seed {WIDE_SEED}, apart "
+        "from the draws that CI uses. Each cell gives the least and greatest figure and the sigma. A sample that "
+        "gave no figure is counted in the last column.",
+        "",
+        "| Corner | " + " | ".join(title for _, title in WIDE_FIGURES) + " | samples without a figure |",
+        "|---" * (2 + len(WIDE_FIGURES)) + "|",
+    ]
+    for corner, (figures, _, failure) in wide.items():
+        cells = [corner] + [figures.get(f"{figure}_spread", "none") for figure, _ in WIDE_FIGURES]
+        cells.append(figures.get("failed_samples", "0" if not failure else "all"))
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += [
         "",
         "## Runs that did not converge on the extracted core",
         "",

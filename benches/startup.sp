@@ -42,11 +42,12 @@ meas tran vd_final find v(xdut.vd) at=25m
 meas tran vr_final find v(xdut.vr) at=25m
 meas tran vcm_final find v(vcm) at=25m
 
+* The loop may sit up to 3 mV from balance, eight sigma of loop_ota's offset, as in every other bench.
 * A vector that fails to evaluate leaves settled at 0, so the run stops rather than going on unchecked.
 let loop_error_mv = 1000*abs(vd_final - vr_final)
 let vref_mv = 1000*(vcm_final - vr_final)
 let drift_mv = 1000*(abs(grep_final - grep_20ms) + abs(well_final - well_20ms))
-let settled = (loop_error_mv <= 1) & (vref_mv >= 10) & (vref_mv <= 100) & (drift_mv <= 0.05)
+let settled = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (drift_mv <= 0.05)
 if settled < 0.5
   echo "start-up did not settle: loop $&loop_error_mv mV from balance, $&vref_mv mV across Rref, drift $&drift_mv mV"
   quit 1

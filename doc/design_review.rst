@@ -149,3 +149,37 @@ A review of the first landed circuit worked four more cases through it at the co
        band is replaced by that window, because a crossing that is lowest where Rf Cf is shortest narrows the
        f_high spread.
      - response.f_high_hz at tt, slow, fast and the crossings; gain_pm.ugb_hz
+
+A review of the drawn core ran it at mismatch draws and corners that CI does not use, and read the
+configurations against what the runs show. Each finding held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Two of 40 slow mismatch draws with seed 1000 gave no figure on the extracted core. Sample 10000013
+       settled 1.15 mV from loop balance, a legitimate loop_ota offset that the 1 mV check refused. Sample
+       10000020 failed every operating-point method, because the failed plain Newton pass left a state from
+       which stepping and the transient fallback also failed. A later analysis could also solve its own
+       operating point elsewhere than the checked one (power at tt, thd at slow).
+     - a mismatch row that depends on the seeds
+     - Gmin stepping from zero, a reset 30 ms power-on for a draw that stepping cannot solve, each analysis
+       checked on its own operating point, and a 3 mV balance limit (eight sigma of loop_ota's 0.38 mV offset
+       by the kit's Pelgrom figures). ``doc/notes/operating-point-start.md``.
+     - SAMPLES_RUN
+   * - 18
+     - ``rshunt=1e15`` and a 30 ms transient fallback were set in both configurations for resistor bodies
+       reached only through capacitors, but the extraction puts every rppd and rhigh body on VSS and leaves no
+       such node in hp_core or loop_ota.
+     - an unexplained setting
+     - Both dropped. Their first failure is reproduced at commit 7cac4f9 as a stepping failure, not a floating
+       node. ``doc/notes/resistor-body-nodes.md``.
+     - every bench at tt, slow and fast in the whole ``signoff run`` without the shunt
+   * - 19
+     - BUFFER_ROW

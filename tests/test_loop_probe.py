@@ -28,7 +28,7 @@ def expected_margin(gain):
 
 
 def sweep_start(deck):
-    match = re.search(r"^ac dec 50 (\S+) \S+$", deck, re.M)
+    match = re.search(r"^\s*ac dec 50 (\S+) \S+$", deck, re.M)
     assert match, "no ac sweep in the bench"
     return float(match.group(1))
 
@@ -58,6 +58,7 @@ VREFERENCE vr 0 {0.5 + imbalance}
 VHIGHPASS x vcm dc 0
 VPROBE {receiving} {driving} dc 0 ac {{vprobe}}
 IPROBE 0 {receiving} dc 0 ac {{iprobe}}
+.option keepopinfo
 {control_block(deck)}
 .end
 """

@@ -18,11 +18,15 @@ RSIG sig in 10k
 BSTAGE out 0 v = {law}
 RLOAD out 0 1meg
 VCOMMON vcm 0 {0.5 + reference}
+VSUPPLY vdd 0 1.2
 .subckt replica_loop
 VD vd 0 0.5
 VR vr 0 {0.5 + imbalance}
+VHIGHPASS x 0 {0.5 + reference}
+VCONTROL vctl 0 0.3
 .ends
 XDUT replica_loop
+.option keepopinfo
 {control_block(bench_deck("thd"))}
 .end
 """

@@ -1,29 +1,23 @@
-# Floating resistor bodies in the extracted hp_core
+# Resistor body nodes and the shunt
 
-The first whole `signoff run signoff/hp_core.toml` (2026-12-24) gave the high-pass corner at tt (81.0 Hz) and
-slow (71.8 Hz), but the fast run stopped. Newton, gmin stepping and source stepping all failed, ngspice fell back to
-a transient operating point, and the replica loop ended 26.5 mV from balance, so the deck's balance check refused
-the run. With only one of the two cells extracted the same corner converged (96.4 Hz with hp_core extracted,
-96.7 Hz with loop_ota extracted).
+Both configurations used to set `rshunt=1e15`, which gives every node 1e15 Ohm to ground, and a 30 ms transient
+fallback for the operating point. Both are gone. The earlier version of this note blamed nets that no element
+joins, one for the body of each rppd and rhigh in the extracted hp_core, on the extraction. No run reproduces
+that now.
 
-## Cause
+## What the runs show
 
-The extracted hp_core holds six nets that no element joins, one for the body of each rppd segment and one for the
-rhigh. Magic puts a resistor body's capacitance on the device's own body node, and ext2spice writes the capacitors
-but not a T model that would tie that node to the terminals. Deleting the capacitors on those six nodes made the
-fast corner converge at 96.4 Hz. Keeping only their capacitance to VSS still failed, so any node that is reached
-only through capacitors is enough to break the operating point here. A `.nodeset` of VCTL at 0.3 V mended fast but
-broke tt (115 mV off balance), so it was dropped.
+- In the extraction that signoff makes of the present drawing (`signoff sim signoff/goanna.toml response
+  --corner tt`, 2026-12-24), every rppd and rhigh of hp_core has its third terminal on VSS, and no node of hp_core
+  or loop_ota is reached only through capacitors, as the netlists under `netlists/` of the run folder show.
+- The drawing of commit 7cac4f9, where the shunt first went in, extracts the same way today: six resistors with
+  their bodies on VSS and no node reached only through capacitors.
+- That commit's response deck at fast on its extracted core converges with its `.option rshunt=1e15` (96.38 Hz).
+  Without the shunt, gmin and source stepping fail and ngspice's 10 us transient fallback ends 26.5 mV from
+  balance, as the first sign-off run had recorded. So the shunt changed the path of the stepping, and the failure
+  was the one described in `operating-point-start.md`, not a floating node.
+- With the decks' present start (gmin stepping from zero, a reset power-on where it fails, and a check of each
+  analysis's own operating point), every bench at tt, slow and fast and every mismatch sample converges without
+  the shunt and without the 30 ms fallback in the configuration. The runs are listed in `doc/crossings.md`.
 
-## Fix
-
-- Both configurations set `rshunt=1e15` in their `[spice]` options, which gives every node 1e15 Ohm to ground.
-  That is under 1 fA at these voltages, and it moved the tt corner by less than 0.002 Hz.
-- At the ss crossing with 1.32 V and 10 C Newton still fails on the whole extracted circuit, where either cell
-  alone on its schematic converges. The default transient op lasts 10 us, far shorter than the replica loop and
-  X take to settle, so it ended 109 mV off balance. Both configurations now set `optran 1 1 1 10u 30m 0`, and the
-  loop_pm bench at that crossing then reads 66.5 deg against 67.5 deg on the schematic.
-- The balance check after every operating point fails closed and also requires 10 to 100 mV across Rref,
-  because a transient op that never starts leaves VD, VR and VCM together at zero.
-
-The extraction itself is a sign-off tool matter and is reported as such.
+No fault of signoff is known here, so no `tool:` row stands for it.

@@ -20,3 +20,7 @@ and gives 61.7 deg for that case. Every simulation now runs with `itl1=1000 pivr
 configuration and in each deck. Every bench also checks after its operating point that the replica loop is
 balanced (VD within 1 mV of VR) and stops with an error otherwise, so that a wrong state can never pass as a
 figure.
+
+That held on the schematic core. On the extracted core some mismatch draws still failed every method, and the
+1 mV balance limit refused a legitimate loop offset. The start and the check that replace this are in
+`operating-point-start.md`.
