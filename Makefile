@@ -9,7 +9,7 @@ BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all venv lock tables tables-update test sim typical crossings layout rules signoff check clean
+.PHONY: all venv lock tables tables-update test sim typical crossings mismatch layout rules signoff check clean
 
 all: tables typical
 
@@ -43,6 +43,10 @@ typical: layout
 # each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# only the 200 mismatch samples at slow and fast; rewrites their section of doc/crossings.md
+mismatch: layout
+	$(PYTHON) benches/crossings.py --mismatch
 
 layout: $(PYTHON)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py

@@ -14,8 +14,8 @@ SAMPLES = 40
 WIDE_CORNERS = ["slow", "fast"]
 WIDE_SAMPLES = 200
 WIDE_SEED = 2026
-WIDE_FIGURES = [("f_low_hz", "f_low (Hz)"), ("loop_error_mv", "loop error (mV)"),
-                ("vd_minus_vr_mv", "VD - VR (mV)"), ("op_fallback", "power-on fallback")]
+WIDE_FIGURES = [("f_low_hz", "f_low (Hz)"), ("loop_error_mv", "loop error (mV)"), ("vd_minus_vr_mv", "VD - VR (mV)")]
+WIDE_HEADING = f"## {WIDE_SAMPLES} mismatch samples at slow and fast"
 
 COLUMNS = [
     ("response", "f_low_hz", "f_low (Hz)", 1),
@@ -80,6 +80,57 @@ def bench_column(bench, corners):
     return bench, column
 
 
+def run_stamp():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
+    return f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell or bench changes" if dirty else "")
+
+
+def wide_mismatch():
+    """The long mismatch runs at slow and fast; returns the report section and the runs that gave no figure."""
+    wide = {corner: simulate("response", corner, WIDE_SAMPLES, seed=WIDE_SEED) for corner in WIDE_CORNERS}
+    failures = []
+    lines = [
+        "",
+        WIDE_HEADING,
+        "",
+        f"Run on {run_stamp()}. The response bench runs {WIDE_SAMPLES} samples at each sign-off extreme with seed "
+        f"{WIDE_SEED}, apart from the draws that CI uses. Each cell gives the least and greatest figure and the "
+        "sigma. A sample that gave no figure is counted in the last column.",
+        "",
+        "| Corner | " + " | ".join(title for _, title in WIDE_FIGURES) + " | samples without a figure |",
+        "|---" * (2 + len(WIDE_FIGURES)) + "|",
+    ]
+    for corner, (figures, _, failure) in wide.items():
+        if failure or "failed_samples" in figures:
+            reason = failure or f"{figures['failed_samples']} of {WIDE_SAMPLES} samples gave no figure"
+            failures.append((corner, f"response, {WIDE_SAMPLES} samples", reason, "not run"))
+        cells = [corner] + [figures.get(f"{figure}_spread", "none") for figure, _ in WIDE_FIGURES]
+        cells.append(figures.get("failed_samples", "all" if failure else "0"))
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines, failures
+
+
+def mismatch_only():
+    """Reruns only the long mismatch runs and puts their section into the existing report."""
+    lines, failures = wide_mismatch()
+    with open(REPORT) as handle:
+        report = handle.read().split("\n")
+    if WIDE_HEADING in report:
+        start = report.index(WIDE_HEADING) - 1
+        end = next(index for index in range(start + 2, len(report)) if report[index].startswith("## "))
+    else:
+        start = end = report.index("## Runs that did not converge on the extracted core")
+        lines.append("")
+    report[start:end] = lines
+    for corner, run, reason, _ in failures:
+        print(f"{run} at {corner}: {reason}")
+    with open(REPORT, "w") as handle:
+        handle.write("\n".join(report))
+    print("\n".join(lines))
+    return 1 if failures else 0
+
+
 def main():
     with open(CONFIG, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
@@ -107,15 +158,10 @@ def main():
         failures.append((farthest, f"response, {SAMPLES} samples", mismatch_failure, "not run"))
     misses += [(farthest, row, value) for row, state, value in mismatch_verdicts if state == "missed"]
 
-    wide = {corner: simulate("response", corner, WIDE_SAMPLES, seed=WIDE_SEED) for corner in WIDE_CORNERS}
-    for corner, (figures, _, failure) in wide.items():
-        if failure or "failed_samples" in figures:
-            reason = failure or f"{figures['failed_samples']} of {WIDE_SAMPLES} samples gave no figure"
-            failures.append((corner, f"response, {WIDE_SAMPLES} samples", reason, "not run"))
+    wide_lines, wide_failures = wide_mismatch()
+    failures += wide_failures
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
-    stamp = f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell or bench changes" if dirty else "")
+    stamp = run_stamp()
 
     lines = [
         "# Crossings",
@@ -147,20 +193,8 @@ def main():
         f"The case whose f_low lies farthest from 100 Hz is {farthest} ({f_low(farthest):.1f} Hz). Its {SAMPLES} "
         f"fixed-seed mismatch samples give f_low from {mismatch_figures.get('f_low_hz_spread', 'none')} Hz, "
         f"and a share of {mismatch_figures.get('f_low_in_band_spread', 'none')} inside 60 to 160 Hz.",
-        "",
-        f"## {WIDE_SAMPLES} mismatch samples at slow and fast",
-        "",
-        f"The response bench runs {WIDE_SAMPLES} samples at each sign-off extreme with seed {WIDE_SEED}, apart "
-        "from the draws that CI uses. Each cell gives the least and greatest figure and the sigma. A sample that "
-        "gave no figure is counted in the last column.",
-        "",
-        "| Corner | " + " | ".join(title for _, title in WIDE_FIGURES) + " | samples without a figure |",
-        "|---" * (2 + len(WIDE_FIGURES)) + "|",
     ]
-    for corner, (figures, _, failure) in wide.items():
-        cells = [corner] + [figures.get(f"{figure}_spread", "none") for figure, _ in WIDE_FIGURES]
-        cells.append(figures.get("failed_samples", "0" if not failure else "all"))
-        lines.append("| " + " | ".join(cells) + " |")
+    lines += wide_lines
     lines += [
         "",
         "## Runs that did not converge on the extracted core",
@@ -193,4 +227,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(mismatch_only() if sys.argv[1:] == ["--mismatch"] else main())

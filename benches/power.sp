@@ -40,37 +40,21 @@ CW_IBG ibg 0 2f
 .control
 save vdd vcms vcm out vd vr x vctl i(vdd) i(vcms) i(vdd_core) i(vdd_loop) i(vdd_buf) i(vdd_gain) i(vib)
 * OPERATING POINT
-* Every analysis is checked on the operating point that it used, because ngspice solves the point again
-* for each analysis and a failed stepping can leave the next one elsewhere. Gmin stepping starts from zero,
-* since a failed plain Newton pass left states from which every fallback failed. A draw that stepping cannot
-* solve is reset and powered on from zero for 30 ms, because ngspice's own transient fallback starts where
-* the failed stepping stopped. loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the
-* loop may sit up to 3 mV (eight sigma) from balance, while the wrong states seen sat 25 mV or more off.
-set op_fallback = 0
-set op_start = ( 0 1 1 100n 10u 0 )
-optran $op_start
-repeat 2
-  tran 10u 4m
-  let balanced = 0
-  let loop_error_mv = 1000*abs(v(vd)[0] - v(vr)[0])
-  let vref_mv = 1000*(v(vcm)[0] - v(vr)[0])
-  let x_offset_mv = 1000*(v(x)[0] - v(vcm)[0])
-  let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (abs(x_offset_mv) <= 20) & (v(vctl)[0] >= 0.1) & (v(vctl)[0] <= v(vdd)[0] - 0.1)
-  set op_ok = 0
-  if balanced > 0.5
-    set op_ok = 1
-  else
-    echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X $&x_offset_mv mV from VCM"
-  end
-  if ($op_ok > 0.5) | ($op_fallback > 0.5)
-    break
-  end
-  set op_fallback = 1
-  set op_start = ( 0 0 0 10u 30m 0 )
-  reset
-  optran $op_start
-end
-if $op_ok < 0.5
+* Every operating point is a 20 ms power-on from zero with each source at its value. Gmin and source
+* stepping fail on some draws and corners (the buffer's isolbox ends them in NaN), and leave a state from which
+* ngspice's own transient fallback fails too. Each analysis solves its point again, so each is checked on the
+* point that it used. loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the loop may sit
+* up to 3 mV (eight sigma) from balance, while the wrong states seen sat 25 mV or more off. A vector that fails
+* to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
+optran 0 0 0 10u 20m 0
+tran 10u 4m
+let balanced = 0
+let loop_error_mv = 1000*abs(v(vd)[0] - v(vr)[0])
+let vref_mv = 1000*(v(vcm)[0] - v(vr)[0])
+let x_offset_mv = 1000*(v(x)[0] - v(vcm)[0])
+let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (abs(x_offset_mv) <= 20) & (v(vctl)[0] >= 0.1) & (v(vctl)[0] <= v(vdd)[0] - 0.1)
+if balanced < 0.5
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X $&x_offset_mv mV from VCM"
   quit 1
 end
 let p_supply = -v(vdd)*i(vdd)

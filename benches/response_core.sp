@@ -21,43 +21,27 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 .control
 save out vcm xdut.grep xdut.gpair xdut.x xdut.vd xdut.vr vdd xdut.vctl
 * OPERATING POINT
-* Every analysis is checked on the operating point that it used, because ngspice solves the point again
-* for each analysis and a failed stepping can leave the next one elsewhere. Gmin stepping starts from zero,
-* since a failed plain Newton pass left states from which every fallback failed. A draw that stepping cannot
-* solve is reset and powered on from zero for 30 ms, because ngspice's own transient fallback starts where
-* the failed stepping stopped. loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the
-* loop may sit up to 3 mV (eight sigma) from balance, while the wrong states seen sat 25 mV or more off.
-set op_fallback = 0
-set op_start = ( 0 1 1 100n 10u 0 )
-optran $op_start
-repeat 2
-  ac dec 50 1 100k
-  set analysis_plot = $curplot
-  setplot previous
-  set op_plot = $curplot
-  let balanced = 0
-  let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
-  let vref_mv = 1000*(v(vcm) - v(xdut.vr))
-  let x_offset_mv = 1000*(v(xdut.x) - v(vcm))
-  let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (abs(x_offset_mv) <= 20) & (v(xdut.vctl) >= 0.1) & (v(xdut.vctl) <= v(vdd) - 0.1)
-  set op_ok = 0
-  if balanced > 0.5
-    set op_ok = 1
-  else
-    echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X $&x_offset_mv mV from VCM"
-  end
-  setplot $analysis_plot
-  if ($op_ok > 0.5) | ($op_fallback > 0.5)
-    break
-  end
-  set op_fallback = 1
-  set op_start = ( 0 0 0 10u 30m 0 )
-  reset
-  optran $op_start
-end
-if $op_ok < 0.5
+* Every operating point is a 20 ms power-on from zero with each source at its value. Gmin and source
+* stepping fail on some draws and corners (the buffer's isolbox ends them in NaN), and leave a state from which
+* ngspice's own transient fallback fails too. Each analysis solves its point again, so each is checked on the
+* point that it used. loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the loop may sit
+* up to 3 mV (eight sigma) from balance, while the wrong states seen sat 25 mV or more off. A vector that fails
+* to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
+optran 0 0 0 10u 20m 0
+ac dec 50 1 100k
+set analysis_plot = $curplot
+setplot previous
+set op_plot = $curplot
+let balanced = 0
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+let vref_mv = 1000*(v(vcm) - v(xdut.vr))
+let x_offset_mv = 1000*(v(xdut.x) - v(vcm))
+let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (abs(x_offset_mv) <= 20) & (v(xdut.vctl) >= 0.1) & (v(xdut.vctl) <= v(vdd) - 0.1)
+if balanced < 0.5
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X $&x_offset_mv mV from VCM"
   quit 1
 end
+setplot $analysis_plot
 
 * OPERATING POINT FIGURES
 setplot $op_plot
@@ -67,7 +51,6 @@ echo "grep_v = $&grep_v"
 echo "loop_error_mv = $&loop_error_mv"
 echo "vd_minus_vr_mv = $&vd_minus_vr_mv"
 echo "x_offset_mv = $&x_offset_mv"
-echo "op_fallback = $op_fallback"
 setplot $analysis_plot
 
 let mag_out = mag(v(out))

@@ -107,9 +107,7 @@ XM2J MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wp
 XM2K MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 XM2L MIRROR INN SRC SRC sg13_lv_nmos w={wpair} l={lpair} as={wpair*0.34u} ad={wpair*0.34u} ps={2*(wpair+0.34u)} pd={2*(wpair+0.34u)}
 
-* The well's isolbox junction (about 2 pF from SRC to VDD, reverse-biased) is left out of the netlist.
-* Its diode stalls ngspice's operating point on the whole circuit with the extracted core, and the
-* transient fallback then stops on a too-small timestep inside it.
+XISO SRC VDD VSS isolbox l=45u w=80u    ; encloses 6 x 6 units of 5.68 x 10.36 um (two dummy rows) and the SRC tap ring, 44.7 x 79.6 um with its 1.05 um ring
 
 * LOAD MIRROR
 * W/L 1 at 0.9 uA is as low a gm/ID as the pair's drain headroom allows at fs and 1.08 V (0.12 V at

@@ -1,8 +1,7 @@
 # Operating point at every mismatch draw
 
-Every bench now checks the operating point that each of its analyses used, and a draw that gmin and source
-stepping cannot solve is powered on from zero instead of being left to ngspice's own transient fallback. Before
-this, `signoff sim signoff/goanna.toml response --corner slow --samples 40 --seed 1000` on the extracted core
+Every operating point of the benches is now a 20 ms power-on from zero, and every analysis is checked on the
+operating point that it used. Before this, `signoff sim signoff/goanna.toml response --corner slow --samples 40 --seed 1000` on the extracted core
 gave a figure for 38 of 40 samples.
 
 ## What failed
@@ -44,18 +43,27 @@ operating point. A `reset` before the transient did not make the second solution
 bench at slow had the same fault: its transient started from the 30 ms fallback after failed stepping and read
 0.199 % THD, where the same transient from a checked operating point reads 0.172 %.
 
+## A first fix that did not hold
+
+We first skipped the plain Newton pass (`optran 0 1 1 100n 10u 0`), checked each analysis's own operating
+point, and on a miss reset the circuit and powered it on from zero for 30 ms. That gave a figure for all 200
+slow samples with seed 2026 on the buffer without its isolbox (33 of them needed the power-on). With the
+isolbox back in the buffer, gmin and source stepping fail at the slow corner itself, and the failed operating
+point prints an ngspice error. signoff voids a run on any ngspice error, so a deck cannot recover from a failed
+first try.
+
 ## Fix
 
-- Each deck sets `optran 0 1 1 100n 10u 0`, so the operating point starts with dynamic gmin stepping from zero.
+- Every operating point is `optran 0 0 0 10u 20m 0`, a 20 ms transient from zero with every source at its value
+  and no Newton pass or stepping before it. The start-up bench keeps ngspice's default, because its sources
+  start at zero.
+- A reset restores ngspice's default start, so the loop benches set the power-on again after theirs.
 - Each analysis runs with `keepopinfo`, and its own operating point is checked: the operating point plot of an
-  AC or noise analysis, and the first point of a transient.
-- Where that check fails, the deck resets the circuit, sets `optran 0 0 0 10u 30m 0` (a 30 ms power-on from
-  zero with every source at its value) and repeats the analysis once. The check then fails closed. The response
-  bench prints `op_fallback`, so the share of draws that need it shows in every mismatch run.
+  AC or noise analysis, and the first point of a transient. The check fails closed.
+- 20 ms is taken from the settling of X, the slowest node. At slow with the isolbox, X sat 1.18, 0.28, 0.197 and
+  0.1875 mV below VCM after 5, 10, 15 and 30 ms, and f_low read 71.14, 71.39, 71.417 and 71.419 Hz, so X settles
+  with about 2.2 ms and 20 ms leaves it within 1 uV. A step of 100 us or 1 ms made the power-on fail.
 - The balance limit is 3 mV. loop_ota's input offset is 0.38 mV sigma by the kit's Pelgrom figures (input pair
   2 x 75 um2 PMOS a side at 2.2 mV um, 0.25 mV; load mirror 20 x 20 um2 NMOS a side at 3.9 mV um, 0.28 mV), and
-  the 41 runs at slow above gave 0.415 mV sigma for VD - VR. Every wrong state seen sat 25 mV or more off. The
-  check also asks 10 to 100 mV across Rref, X within 20 mV of VCM, and VCTL at least 0.1 V inside the rails.
-
-With this, the 40 slow samples above all give a figure (64.6 to 76.8 Hz). Four of them used the power-on, and
-their f_low agrees with a fresh power-on run of the same draw to the last digit printed.
+  200 samples at slow gave 0.34 mV sigma for VD - VR. Every wrong state seen sat 25 mV or more off. The check also
+  asks 10 to 100 mV across Rref, X within 20 mV of VCM, and VCTL at least 0.1 V inside the rails.
