@@ -34,12 +34,10 @@ CW_OUT out 0 5f
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 .control
 * OPERATING POINT
-* Every operating point is a 20 ms power-on from zero with each source at its value. Gmin and source
-* stepping fail on some draws and corners (the buffer's isolbox ends them in NaN), and leave a state from which
-* ngspice's own transient fallback fails too. Each analysis solves its point again, so each is checked on the
-* point that it used. loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the loop may sit
-* up to 3 mV (eight sigma) from balance, while the wrong states seen sat 25 mV or more off. A vector that fails
-* to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
+* Every operating point is a 20 ms power-on from zero, because stepping fails on some draws and corners and
+* leaves a state from which ngspice's own fallback fails too. Each analysis solves its point again, so each is
+* checked on the point that it used. 3 mV is eight sigma of loop_ota's offset, and a vector that fails to
+* evaluate leaves balanced at 0.
 optran 0 0 0 10u 20m 0
 ac dec 50 100 100meg
 set analysis_plot = $curplot

@@ -40,12 +40,10 @@ CW_IBG ibg 0 2f
 .control
 save vdd vcms vcm out vd vr x vctl i(vdd) i(vcms) i(vdd_core) i(vdd_loop) i(vdd_buf) i(vdd_gain) i(vib)
 * OPERATING POINT
-* Every operating point is a 20 ms power-on from zero with each source at its value. Gmin and source
-* stepping fail on some draws and corners (the buffer's isolbox ends them in NaN), and leave a state from which
-* ngspice's own transient fallback fails too. Each analysis solves its point again, so each is checked on the
-* point that it used. loop_ota's offset is about 0.4 mV sigma by the kit's Pelgrom figures, so the loop may sit
-* up to 3 mV (eight sigma) from balance, while the wrong states seen sat 25 mV or more off. A vector that fails
-* to evaluate leaves balanced at 0, so the run stops rather than going on unchecked.
+* Every operating point is a 20 ms power-on from zero, because stepping fails on some draws and corners and
+* leaves a state from which ngspice's own fallback fails too. Each analysis solves its point again, so each is
+* checked on the point that it used. 3 mV is eight sigma of loop_ota's offset, and a vector that fails to
+* evaluate leaves balanced at 0.
 optran 0 0 0 10u 20m 0
 tran 10u 4m
 let balanced = 0

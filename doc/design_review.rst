@@ -169,10 +169,11 @@ configurations against what the runs show. Each finding held.
        which stepping and the transient fallback also failed. A later analysis could also solve its own
        operating point elsewhere than the checked one (power at tt, thd at slow).
      - a mismatch row that depends on the seeds
-     - Gmin stepping from zero, a reset 30 ms power-on for a draw that stepping cannot solve, each analysis
-       checked on its own operating point, and a 3 mV balance limit (eight sigma of loop_ota's 0.38 mV offset
-       by the kit's Pelgrom figures). ``doc/notes/operating-point-start.md``.
-     - SAMPLES_RUN
+     - Every operating point is a 20 ms power-on from zero, each analysis is checked on the operating point
+       that it used, and the balance limit is 3 mV (eight sigma of loop_ota's 0.38 mV offset by the kit's
+       Pelgrom figures). ``doc/notes/operating-point-start.md``.
+     - ``make mismatch``: 200 samples at slow and 200 at fast with seed 2026 (``doc/crossings.md``); every bench
+       of the whole ``signoff run``
    * - 18
      - ``rshunt=1e15`` and a 30 ms transient fallback were set in both configurations for resistor bodies
        reached only through capacitors, but the extraction puts every rppd and rhigh body on VSS and leaves no
@@ -182,4 +183,11 @@ configurations against what the runs show. Each finding held.
        node. ``doc/notes/resistor-body-nodes.md``.
      - every bench at tt, slow and fast in the whole ``signoff run`` without the shunt
    * - 19
-     - BUFFER_ROW
+     - The buffer's input pair sits in an isolated p-well, but its isolbox was left out of the netlist because its
+       diode had stalled the operating point. No drawing of that buffer could pass LVS, and the well's 2.6 pF and
+       leakage on SRC were simulated as absent.
+     - netlist not as drawn
+     - ``XISO SRC VDD VSS isolbox l=45u w=80u``, sized for the pair array as drawn. Gmin stepping through its
+       p-well junction ends in NaN, so the benches take every operating point from the power-on of row 17. It
+       costs buffer_pm 12 deg at slow (78.6 deg). ``doc/notes/buffer-isolbox-convergence.md``.
+     - buffer_pm, gain_pm and every whole-circuit bench at tt, slow and fast

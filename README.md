@@ -126,13 +126,22 @@ write their layouts at test time (`tests/cases/rule_layouts.py`).
 | the pair's well strapped to VCM in the drawing (`tests/faults/pair_well_vcm.patch`) | hp_core.toml | lvs |
 | the buffer's Miller capacitor left open (`tests/faults/buffer_miller_open.patch`) | goanna.toml | buffer_pm |
 
+## Operating points
+
+Every bench takes each operating point from a 20 ms power-on transient from zero (`optran 0 0 0 10u 20m 0` in
+its control block), because gmin and source stepping fail on some draws and corners, among them every slow run
+with the buffer's isolbox, and leave a state from which ngspice's own fallback fails too. Each analysis solves
+its operating point again, so each is checked on the point that it used: the replica loop within 3 mV of balance
+(eight sigma of loop_ota's offset), 10 to 100 mV across Rref, X within 20 mV of VCM and VCTL inside the rails. A
+check that fails stops the run (`doc/notes/operating-point-start.md`). No shunt resistance is set
+(`doc/notes/resistor-body-nodes.md`). `make mismatch` runs 200 samples of the response bench at slow and at
+fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
+
 ## Known limits
 
-- The buffer's input pair sits in an isolated p-well, but the well's isolbox junction is left out of its netlist,
-  because its diode stalls ngspice's operating point on the whole circuit (`doc/notes/buffer-isolbox-convergence.md`).
-- The extracted core needs `rshunt=1e15` and a 30 ms transient fallback for its operating point at some corners
-  and mismatch samples. Every bench refuses an operating point that is off loop balance or whose reference is
-  down (`doc/notes/resistor-body-nodes.md`).
+- The power-on costs 10 to 30 s a run against gmin stepping, which CI's time carries.
+- The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
+  the tail node (`doc/notes/buffer-isolbox-convergence.md`).
 
 ## Set-up on a fresh machine
 

@@ -20,6 +20,15 @@ A figure marked (s) is from the schematic netlists of all four blocks, because t
 
 The case whose f_low lies farthest from 100 Hz is ss_wcs_hot (67.4 Hz). Its 40 fixed-seed mismatch samples give f_low from 62.523..73.231(sigma 2.68) Hz, and a share of 1 inside 60 to 160 Hz.
 
+## 200 mismatch samples at slow and fast
+
+Run on 2026-12-24 at commit a8c0e2c. The response bench runs 200 samples at each sign-off extreme with seed 2026, apart from the draws that CI uses. Each cell gives the least and greatest figure and the sigma. A sample that gave no figure is counted in the last column.
+
+| Corner | f_low (Hz) | loop error (mV) | VD - VR (mV) | samples without a figure |
+|---|---|---|---|---|
+| slow | 62.672..81.962(sigma 3.48) | 0.0012268..1.2056(sigma 0.225) | -1.2056..0.839(sigma 0.342) | 0 |
+| fast | 84.663..105.35(sigma 3.93) | 0.006765..1.2445(sigma 0.221) | -1.2445..0.88703(sigma 0.341) | 0 |
+
 ## Runs that did not converge on the extracted core
 
 Every run converged on the extracted core.

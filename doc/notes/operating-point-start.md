@@ -1,8 +1,8 @@
 # Operating point at every mismatch draw
 
 Every operating point of the benches is now a 20 ms power-on from zero, and every analysis is checked on the
-operating point that it used. Before this, `signoff sim signoff/goanna.toml response --corner slow --samples 40 --seed 1000` on the extracted core
-gave a figure for 38 of 40 samples.
+operating point that it used. Before this, `signoff sim signoff/goanna.toml response --corner slow --samples 40
+--seed 1000` on the extracted core gave a figure for 38 of 40 samples.
 
 ## What failed
 

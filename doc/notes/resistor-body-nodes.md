@@ -16,8 +16,8 @@ that now.
   Without the shunt, gmin and source stepping fail and ngspice's 10 us transient fallback ends 26.5 mV from
   balance, as the first sign-off run had recorded. So the shunt changed the path of the stepping, and the failure
   was the one described in `operating-point-start.md`, not a floating node.
-- With the decks' present start (gmin stepping from zero, a reset power-on where it fails, and a check of each
-  analysis's own operating point), every bench at tt, slow and fast and every mismatch sample converges without
-  the shunt and without the 30 ms fallback in the configuration. The runs are listed in `doc/crossings.md`.
+- With the decks' present start (a 20 ms power-on from zero and a check of each analysis's own operating point),
+  every bench at tt, slow and fast and every mismatch sample of the runs recorded in `doc/crossings.md` gives a
+  figure without the shunt.
 
 No fault of signoff is known here, so no `tool:` row stands for it.
