@@ -124,7 +124,7 @@ write their layouts at test time (`tests/cases/rule_layouts.py`).
 |---|---|---|
 | C_hp of one unit instead of four, netlist and drawing (`tests/faults/chp_one_unit.patch`) | hp_core.toml | hp_corner_extracted |
 | the pair's well strapped to VCM in the drawing (`tests/faults/pair_well_vcm.patch`) | hp_core.toml | lvs |
-| the buffer's Miller capacitor left open (`tests/faults/buffer_miller_open.patch`) | goanna.toml | buffer_pm |
+| the buffer's Miller capacitor with one plate of four (`tests/faults/buffer_miller_one_plate.patch`) | goanna.toml | buffer_pm |
 
 ## Operating points
 
@@ -139,6 +139,12 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
 
 ## Known limits
 
+- signoff notes on every whole-circuit bench that its operating point converged only by ngspice's transient
+  fallback, because the power-on is that transient. The decks' own checks and the 20 ms chosen from X's settling
+  stand in for a Newton solution.
+- With the buffer's Miller capacitor left open, the power-on oscillates and a buffer_pm run took longer than
+  signoff's 30 minute limit. The planted fault on the buffer is therefore one plate of the four (buffer_pm
+  39.4, 50.0 and 17.3 deg at tt, slow and fast).
 - The power-on costs 10 to 30 s a run against gmin stepping, which CI's time carries.
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
   the tail node (`doc/notes/buffer-isolbox-convergence.md`).
