@@ -65,28 +65,28 @@ cells apart from the kit's deck.
 ## Results
 
 Figures from the whole `signoff run signoff/goanna.toml` and `signoff run signoff/hp_core.toml` in `.ci/run` on a
-clean clone (2026-12-24, 501 s on 8 cores). In every whole-circuit bench hp_core and loop_ota are extracted from
+clean clone (2026-12-24, 905 s on 8 cores for the whole `.ci/run`). In every whole-circuit bench hp_core and loop_ota are extracted from
 their layout (capacitance only) and the buffer and gain stage are schematics with estimated wire loads; signoff
 labels such a mix "met on the schematic". Noise is taken at 50 C on each process corner.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| hp_corner (Hz) | 60 to 160 | 79.9 | 71.5 | 93.6 | extracted core | met |
-| hp_corner_extracted (Hz), hp_core.toml | 60 to 160 | 79.9 | 71.5 | 93.6 | extracted core | met |
+| hp_corner (Hz) | 60 to 160 | 79.9 | 71.4 | 93.6 | extracted core | met |
+| hp_corner_extracted (Hz), hp_core.toml | 60 to 160 | 79.9 | 71.4 | 93.6 | extracted core | met |
 | hp_mismatch (share of 40 in 60 to 160 Hz) | at least 0.95 | 1.0 | 1.0 | 1.0 | extracted core | met |
-| hf_corner (Hz) | 5000 to 12000 | 7552 | 5335 | 11248 | extracted core | met |
+| hf_corner (Hz) | 5000 to 12000 | 7551 | 5335 | 11246 | extracted core | met |
 | gain_typ (dB) | 19.8 to 20.2 | 19.95 | | | extracted core | met |
 | gain (dB) | 19.5 to 20.5 | 19.95 | 19.91 | 19.91 | extracted core | met |
-| thd (%) | at most 1 | 0.168 | 0.199 | 0.204 | extracted core | met |
+| thd (%) | at most 1 | 0.168 | 0.172 | 0.204 | extracted core | met |
 | noise (uVrms, 50 C) | at most 18 | 15.64 | 14.27 | 17.53 | extracted core | met |
 | power (uW) | at most 7 | 6.45 | | | extracted core | met |
-| startup (mV) | at most 2 | 0.028 | 0.058 | 0.011 | extracted core | met |
+| startup (mV) | at most 2 | 0.028 | 0.059 | 0.011 | extracted core | met |
 | loop_pm (deg) | at least 50 | 71.6 | 68.4 | 73.3 | extracted core | met |
-| buffer_pm (deg) | at least 50 | 102.5 | 90.6 | 73.9 | extracted core | met |
-| gain_pm (deg) | at least 50 | 67.5 | 62.5 | 64.2 | extracted core | met |
+| buffer_pm (deg) | at least 50 | 101.1 | 78.6 | 73.2 | extracted core | met |
+| gain_pm (deg) | at least 50 | 66.2 | 59.5 | 63.3 | extracted core | met |
 | model_agreement (%) | at most 10 | | | | | pending, model not built |
-| hp_corner_stretch (Hz), stretch | 80 to 125 | 79.9 | 71.5 | 93.6 | extracted core | missed at tt and slow |
-| hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 65.5 lowest | | extracted core | missed at slow |
+| hp_corner_stretch (Hz), stretch | 80 to 125 | 79.9 | 71.4 | 93.6 | extracted core | missed at tt and slow |
+| hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 65.2 lowest | | extracted core | missed at slow |
 
 f_low is placed low in its window on purpose. The pair's channel gives 1.85 times a resistor's thermal noise
 (`doc/notes/pseudo-resistor-noise.md`), and its share of the noise grows as the square root of f_low, so the
@@ -97,8 +97,21 @@ The start-up row reads the replica gate GREP and the pair's gate-to-well voltage
 GPAIR itself follows M and so carries X's own R_eq C_hp settling, which does not move the resistor. The bench
 prints both absolute errors beside the row's figure (at slow 0.44 mV for GPAIR and 1.0 mV for X).
 
+The power bench reads each block's supply current from its own source. At tt (1.2 V, 37 C) the figures are:
+
+| Source | Current (uA) |
+|---|---|
+| hp_core from VDD (followers) | 0.033 |
+| loop_ota from VDD | 0.050 |
+| buffer from VDD | 2.384 |
+| gain stage from VDD | 2.601 |
+| bench current into IBIAS | 0.200 |
+| VCM (the copy into Rref and the gain stage's Rg) | 0.220 |
+
+Every bias copy is counted in the block that it biases. The VDD total is 5.269 uA and the power 6.455 uW.
+
 OUT's DC offset from VCM (`out_offset_mv` of the power bench, no row) is -4.1 mV at tt, -1.8 mV at slow and
--2.4 mV at fast. The NMOS buffer input draws only 1 to 3 pA from X, so the offset is now set by the core and the
+-2.3 mV at fast. The NMOS buffer input draws only 1 to 3 pA from X, so the offset is now set by the core and the
 gain stage instead of the buffer's gate current.
 
 Every open item, with its figure and reason, is in `signoff/pending`, which CI prints. The crossings of the
