@@ -167,7 +167,7 @@ Cw_LOADB LOADB VSS 2f
 .ends buffer
 
 * The kit allows at most 5625 um2 of MIM in one device, so the Miller capacitor is four plates in one
-* instance, which a fault patch can disconnect as a whole.
+* instance.
 .subckt buffer_miller TOP BOTTOM
 XCC1 TOP BOTTOM cap_cmim w=70u l=70u    ; 7.35 pF each
 XCC2 TOP BOTTOM cap_cmim w=70u l=70u
