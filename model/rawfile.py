@@ -25,12 +25,15 @@ class Plot:
     flags: frozenset
     types: dict = field(default_factory=dict)
     vectors: dict = field(default_factory=dict)
+    repeated: frozenset = frozenset()
 
     @property
     def is_complex(self):
         return "complex" in self.flags
 
     def __getitem__(self, name):
+        if name in self.repeated:
+            raise RawFileError(f"{self.name}: {name!r} names more than one vector")
         return self.vectors[name]
 
     def __contains__(self, name):
@@ -106,17 +109,19 @@ def _read_plot(data, position, path):
         raise RawFileError(f"{path}: flags must say real or complex, got {header['Flags']!r}")
     is_complex = "complex" in flags
 
-    names, types = [], {}
+    # ngspice separates the fields with tabs, and a noise source's name may hold spaces
+    names, types, repeated = [], {}, set()
     for index in range(variable_count):
         line, position = _next_line(data, position, path)
-        fields = line.split()
+        fields = line.strip().split("\t") if "\t" in line.strip() else line.split()
+        fields = [field.strip() for field in fields if field.strip()]
         if len(fields) < 3 or fields[0] != str(index):
             raise RawFileError(f"{path}: bad variable line {line!r}")
-        name, kind = fields[1], fields[2]
+        name, kind = fields[1], fields[2].split()[0]
         if kind not in VARIABLE_TYPES:
             raise RawFileError(f"{path}: unknown variable type {kind!r} for {name!r}")
         if name in types:
-            raise RawFileError(f"{path}: repeated variable {name!r}")
+            repeated.add(name)
         names.append(name)
         types[name] = kind
 
@@ -134,7 +139,8 @@ def _read_plot(data, position, path):
         name=header["Plotname"],
         flags=flags,
         types=types,
-        vectors={name: table[:, column].copy() for column, name in enumerate(names)},
+        vectors={name: table[:, column].copy() for column, name in enumerate(names) if name not in repeated},
+        repeated=frozenset(repeated),
     )
     return plot, position
 
