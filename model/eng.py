@@ -93,23 +93,33 @@ def filtered(times, signal, response, padding=4):
     """The stage's output for a record, from a linear model of its complex gain.
 
     y(t) = H(0) x(0) + IFFT[H(f) FFT[x - x(0)]], with H = response(f) in V/V. The input is taken as held at its
-    first value x(0) before the record starts, which is the operating point a transient starts from. x - x(0)
-    is zero-padded to padding times the record's length, so the circular convolution is a linear one as long
-    as the response's impulse response has died out within the padding (three records, 150 ms, against the
-    2 ms of an 80 Hz high-pass). The drift's ramp therefore does not wrap around onto the record's start.
+    first value x(0) before the record starts, which is the operating point a transient starts from.
+    The FFT runs over at least padding times the record. After the record, x - x(0) holds its last value for
+    one record and then falls to zero along a raised cosine over another, so neither the drift's ramp nor the
+    record's end leaves a step whose ringing would reach back into the record. The rest is zero, and the
+    circular convolution is a linear one as long as the response's impulse response has died out within it
+    (at least 100 ms at padding 4, against the 2 ms of an 80 Hz high-pass).
     """
     times = np.asarray(times, dtype=float)
     signal = np.asarray(signal, dtype=float)
     step = times[1] - times[0]
     if not np.allclose(np.diff(times), step, rtol=1e-6, atol=0):
         raise ValueError("filtered needs evenly spaced samples")
+    if padding < 4:
+        raise ValueError("filtered needs a padding of at least 4 records")
 
+    count = len(signal)
     start = signal[0]
-    length = 1 << int(np.ceil(np.log2(padding * len(signal))))
-    spectrum = np.fft.rfft(signal - start, n=length)
+    length = 1 << int(np.ceil(np.log2(padding * count)))
+    extended = np.zeros(length)
+    extended[:count] = signal - start
+    extended[count:2 * count] = extended[count - 1]
+    extended[2 * count:3 * count] = extended[count - 1] * 0.5 * (1 + np.cos(np.pi * np.arange(count) / count))
+
+    spectrum = np.fft.rfft(extended)
     frequencies = np.fft.rfftfreq(length, step)
     gain = np.asarray(response(frequencies), dtype=complex)
-    output = np.fft.irfft(gain * spectrum, n=length)[:len(signal)]
+    output = np.fft.irfft(gain * spectrum, n=length)[:count]
     return output + np.real(complex(response(0.0))) * start
 
 

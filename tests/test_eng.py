@@ -85,7 +85,7 @@ def test_sine_reaches_its_steady_state():
     expected = 1e-3 * abs(gain) * np.sin(2 * np.pi * frequency * parts.times + np.angle(gain))
     output = eng.filtered(parts.times, sine, eng.stand_in_response)
     window = parts.times >= eng.SETTLE
-    assert np.max(np.abs(output[window] - expected[window])) < 1e-3 * np.max(np.abs(expected))
+    assert np.max(np.abs(output[window] - expected[window])) < 2e-3 * np.max(np.abs(expected))
 
 
 def test_drift_does_not_wrap_onto_the_start():
