@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import equations, mismatch, rawfile  # noqa: E402
+from model import eng, equations, mismatch, rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
@@ -375,6 +375,8 @@ def main():
     for supply in supplies:
         figures[f"f_low_pred_{supply_name(supply)}_hz"] = predictions[supply]["f_low"]
         figures[f"yield_{supply_name(supply)}_pct"] = 100 * yields[supply]
+    figures.update(eng.burst_figures(lambda frequency: equations.response(
+        frequency, own["r_eq"], load["c_x"], load["c_hp"], load["chain_gain"], load["f_high_chain"])))
     figures["noise_model_uvrms"] = math.sqrt(sum(value ** 2 for value in noise.values()))
     for block, value in sorted(noise.items()):
         figures[f"noise_model_{block}_uvrms"] = value
