@@ -40,9 +40,10 @@ sim: layout
 typical: layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-# each block's shortest bench at the crossings, outside CI; writes doc/crossings.md
+# each block's shortest bench and the model at the crossings, outside CI; writes doc/crossings.md
+# (CROSSINGS=--keep-wide leaves the 200-sample section as it was recorded)
 crossings: layout
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) benches/crossings.py $(CROSSINGS)
 
 # only the 200 mismatch samples at slow and fast; rewrites their section of doc/crossings.md
 mismatch: layout

@@ -1,14 +1,26 @@
+import csv
 import datetime
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import equations  # noqa: E402
 
 CONFIG = "benches/crossings.toml"
 REPORT = "doc/crossings.md"
-BENCHES = ["response", "loop_pm", "buffer_pm", "gain_pm", "noise"]
+BENCHES = ["response", "loop_pm", "buffer_pm", "gain_pm", "noise", "model"]
 SAMPLES = 40
+SAMPLE_VALUES = "build/signoff/crossings.sim.response/spec/values.csv"  # signoff sim's table of every sample
+
+# the model's mean and sigma against the samples at the farthest crossing, set before the run
+MEAN_TOLERANCE = 0.03
+SIGMA_RATIO = (0.7, 1.4)
 
 # long mismatch runs at the sign-off extremes, on draws apart from CI's
 WIDE_CORNERS = ["slow", "fast"]
@@ -24,6 +36,8 @@ COLUMNS = [
     ("buffer_pm", "pm_deg", "buffer PM (deg)", 1),
     ("gain_pm", "pm_deg", "gain PM (deg)", 1),
     ("noise", "in_uvrms", "noise at 50 C (uV)", 2),
+    ("model", "f_low_pred_hz", "model f_low (Hz)", 1),
+    ("model", "fc_error_pct", "model error (%)", 2),
 ]
 
 FIGURES = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.+)$")
@@ -82,8 +96,10 @@ def bench_column(bench, corners):
 
 def run_stamp():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], capture_output=True, text=True).stdout
-    return f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell or bench changes" if dirty else "")
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "model"], capture_output=True,
+                           text=True).stdout
+    return f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell, bench or model changes"
+                                                            if dirty else "")
 
 
 def wide_mismatch():
@@ -131,7 +147,71 @@ def mismatch_only():
     return 1 if failures else 0
 
 
-def main():
+def sample_values(corner):
+    """f_low of every sample of the last mismatch run at the corner, from signoff sim's values table."""
+    with open(SAMPLE_VALUES, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if row["row"] == "hp_mismatch_stretch" and row["where"].startswith(f"{corner} sample ")]
+    return [float(row["value"]) for row in rows]
+
+
+def span_lines(names, table):
+    simulated = [float(table[name]["response"]["f_low_hz"]) for name in names if "f_low_hz" in table[name]["response"]]
+    predicted = [float(table[name]["model"]["f_low_pred_hz"]) for name in names
+                 if "f_low_pred_hz" in table[name]["model"]]
+    errors = [float(table[name]["model"]["fc_error_pct"]) for name in names if "fc_error_pct" in table[name]["model"]]
+    if not simulated or not predicted:
+        return ["", "The model gave no prediction, so its span is not recorded."]
+    return [
+        "",
+        f"Across the {len(names)} crossings f_low spans {min(simulated):.1f} to {max(simulated):.1f} Hz on the "
+        f"transistors and {min(predicted):.1f} to {max(predicted):.1f} Hz in the model (model bench, "
+        f"{len(predicted)} of {len(names)} crossings), and the model's largest error is {max(errors):.2f} %.",
+    ]
+
+
+def model_against_samples(corner, model, values):
+    """The model's predicted mean and sigma of f_low against the mismatch samples at the corner."""
+    if len(values) != SAMPLES or "f_low_pred_hz" not in model or "sigma_f_low_pct" not in model:
+        return ["", f"The model's spread at {corner} is not compared: {len(values)} sample values and "
+                    f"{'a' if 'f_low_pred_hz' in model else 'no'} model run."]
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    predicted_mean = float(model["f_low_pred_hz"])
+    predicted_sigma = predicted_mean * float(model["sigma_f_low_pct"]) / 100
+    mean_error = abs(predicted_mean - mean) / mean
+    ratio = predicted_sigma / sigma
+    held = mean_error <= MEAN_TOLERANCE and SIGMA_RATIO[0] <= ratio <= SIGMA_RATIO[1]
+    inside = equations.share_inside(values)
+    return [
+        "",
+        f"## Model against the {SAMPLES} samples at {corner}",
+        "",
+        f"The tolerances were set before the run: the predicted mean within {100 * MEAN_TOLERANCE:.0f} % of the "
+        f"samples' mean, and the predicted sigma within {SIGMA_RATIO[0]} to {SIGMA_RATIO[1]} times theirs. "
+        f"The model's yield counter finds {round(inside * len(values))} of {len(values)} samples inside 60 to "
+        f"160 Hz.",
+        "",
+        "| Figure | Samples | Model | Tolerance | Held |",
+        "|---|---|---|---|---|",
+        f"| mean f_low (Hz) | {mean:.2f} | {predicted_mean:.2f} | {100 * mean_error:.2f} % apart, at most "
+        f"{100 * MEAN_TOLERANCE:.0f} % | {'yes' if mean_error <= MEAN_TOLERANCE else 'no'} |",
+        f"| sigma of f_low (Hz) | {sigma:.2f} | {predicted_sigma:.2f} | ratio {ratio:.2f}, {SIGMA_RATIO[0]} to "
+        f"{SIGMA_RATIO[1]} | {'yes' if SIGMA_RATIO[0] <= ratio <= SIGMA_RATIO[1] else 'no'} |",
+        "",
+        "Both figures hold." if held else "A figure is outside its tolerance, so the miss stands in signoff/pending.",
+    ]
+
+
+def recorded_wide():
+    """The long mismatch section as the report holds it, with its own run stamp."""
+    with open(REPORT) as handle:
+        report = handle.read().split("\n")
+    start = report.index(WIDE_HEADING) - 1
+    end = next(index for index in range(start + 2, len(report)) if report[index].startswith("## "))
+    return report[start:end]
+
+
+def main(keep_wide=False):
     with open(CONFIG, "rb") as handle:
         corners = tomllib.load(handle)["corner"]
     names = [corner["name"] for corner in corners]
@@ -157,9 +237,13 @@ def main():
     if mismatch_failure:
         failures.append((farthest, f"response, {SAMPLES} samples", mismatch_failure, "not run"))
     misses += [(farthest, row, value) for row, state, value in mismatch_verdicts if state == "missed"]
+    model_lines = model_against_samples(farthest, table[farthest]["model"], sample_values(farthest))
 
-    wide_lines, wide_failures = wide_mismatch()
-    failures += wide_failures
+    if keep_wide:
+        wide_lines = recorded_wide()
+    else:
+        wide_lines, wide_failures = wide_mismatch()
+        failures += wide_failures
 
     stamp = run_stamp()
 
@@ -194,6 +278,8 @@ def main():
         f"fixed-seed mismatch samples give f_low from {mismatch_figures.get('f_low_hz_spread', 'none')} Hz, "
         f"and a share of {mismatch_figures.get('f_low_in_band_spread', 'none')} inside 60 to 160 Hz.",
     ]
+    lines += span_lines(names, table)
+    lines += model_lines
     lines += wide_lines
     lines += [
         "",
@@ -227,4 +313,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(mismatch_only() if sys.argv[1:] == ["--mismatch"] else main())
+    if sys.argv[1:] == ["--mismatch"]:
+        sys.exit(mismatch_only())
+    sys.exit(main(keep_wide=sys.argv[1:] == ["--keep-wide"]))
