@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import eng, rawfile  # noqa: E402
 
+import model_figures  # noqa: E402
+
 CONFIG = "benches/eng.toml"
 BENCH = "eng"
 CORNER = "tt"
@@ -115,8 +117,8 @@ def compare(response, label, seed=eng.SEED, settle=eng.SETTLE):
 
 
 def main():
-    # Only a stand-in until the model bench hands over the stage's response.
-    compare(eng.stand_in_response, "model, first-order stand-in (not the stage's model)")
+    figures = model_figures.run(corner=CORNER)
+    compare(model_figures.response(figures), f"model bench at {CORNER}")
     return 0
 
 

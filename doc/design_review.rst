@@ -191,3 +191,27 @@ configurations against what the runs show. Each finding held.
        p-well junction ends in NaN, so the benches take every operating point from the power-on of row 17. It
        costs buffer_pm 12 deg at slow (78.6 deg). ``doc/notes/buffer-isolbox-convergence.md``.
      - buffer_pm, gain_pm and every whole-circuit bench at tt, slow and fast
+   * - 20
+     - The model's planted fault takes the replica as two units instead of four
+       (``tests/faults/model_replica_two_units.patch``). Its R_eq halves and its f_low doubles against the
+       transistors'.
+     - a model that no row would catch
+     - ``[[fault]] model_replica_two_units`` on ``spec:model_agreement`` in ``signoff/goanna.toml``.
+     - the faults check of the whole ``signoff run signoff/goanna.toml``, which reruns the model bench at tt,
+       slow and fast on the patched copy
+   * - 21
+     - A model that read C_hp from the netlist's intent instead of the drawn core would miss a wrong capacitor.
+       With ``tests/faults/chp_one_unit.patch`` applied to a copy and the layout redrawn, the model bench at tt
+       reads C_hp 5.01 pF (20.04 pF without the fault), predicts f_low 289.1 Hz against 287.7 Hz on the
+       transistors (0.49 %), and moves 3.62 times while the extracted f_low moves 3.60 times.
+     - a model that does not see the drawn core
+     - C_hp and C_X come from a small-signal run of the extracted core with X driven and the pair held off.
+     - ``signoff sim signoff/goanna.toml model --corner tt`` on a copy of commit 609b2d1 with the patch applied
+       and ``make layout`` rerun
+   * - 23
+     - The plan's R_eq = 2 S K Rref g(x) read 91.7 MOhm at tt, while the resistor at X reads 96.2 MOhm, so a
+       model on that equation alone would put f_low about 4 % high at every corner.
+     - spends 4 % of the model's 10 % agreement
+     - The replica's conductance at zero drain voltage is measured in the opened loop, and its ratio to the
+       weak-inversion law (1.044 at tt) corrects R_eq. ``doc/notes/model-drain-law.md``.
+     - model_agreement at tt, slow and fast (0.07, 0.32 and 0.58 % at commit 609b2d1 and before)

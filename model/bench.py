@@ -19,7 +19,7 @@ CORE_CELL = ROOT / "cells" / "hp_core.spice"
 LOOP_CELL = ROOT / "cells" / "loop_ota.spice"
 
 SUPPLIES = (1.08, 1.2, 1.32)  # the specification's supply range
-SEEDS = tuple(range(1001, 1021))  # Monte Carlo draws, apart from the sign-off samples
+SEEDS = tuple(range(1001, 1041))  # Monte Carlo draws, apart from the sign-off samples
 WORKERS = 4  # ngspice runs at a time, one thread each
 UNITS = 4  # S, replica units in parallel
 STEP = 0.1e-3  # half the central-difference step on VD and X, V
