@@ -29,8 +29,10 @@ R_SIG = 10e3  # the benches' source resistance
 CAP_HZ = 100.0  # C_X and C_hp are read here
 PELGROM_FACTOR = 1.5  # a Monte Carlo sigma further than this from its Pelgrom figure stops the bench
 LOOP_OFFSET_LIMIT = 3e-3  # eight sigma of loop_ota's Pelgrom offset, as the benches' balance check
-NOMINAL_ONLY = ("slope_", "step_", "sinkstep_", "xslope.", "xstep.", "xsinkstep.")  # nets of the nominal run that the draws leave out
 COPIES = ("xsink", "xunit", "xfol", "xslope", "xstep", "xsinkstep")  # hp_core instances of the opened loop
+
+# nets of the nominal run that the draws leave out
+NOMINAL_ONLY = ("slope_", "step_", "sinkstep_", "xslope.", "xstep.", "xsinkstep.")
 
 
 class SimulationError(RuntimeError):

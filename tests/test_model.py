@@ -137,8 +137,10 @@ def test_mismatch_header_without_a_section_fails():
 def test_pelgrom_groups_follow_the_schematic():
     coefficients = {"nmos": (3.9e-3, 0.0), "pmos": (2.2e-3, 0.0)}
     found = mismatch.devices(ROOT / "cells" / "hp_core.spice")
-    assert mismatch.sigma_vt(coefficients, mismatch.group(found, mismatch.REPLICA)) == pytest.approx(2.2e-3 / math.sqrt(80))
-    assert mismatch.sigma_vt(coefficients, mismatch.group(found, mismatch.PAIR)) == pytest.approx(2.2e-3 / math.sqrt(40))
+    replica = mismatch.sigma_vt(coefficients, mismatch.group(found, mismatch.REPLICA))
+    pair = mismatch.sigma_vt(coefficients, mismatch.group(found, mismatch.PAIR))
+    assert replica == pytest.approx(2.2e-3 / math.sqrt(80))
+    assert pair == pytest.approx(2.2e-3 / math.sqrt(40))
     assert mismatch.loop_offset(coefficients, ROOT / "cells" / "loop_ota.spice") == pytest.approx(0.375e-3, rel=0.01)
 
 
