@@ -9,7 +9,7 @@ BENCH ?= response
 CORNER ?= tt
 BENCHES = response bandpass thd noise power startup
 
-.PHONY: all venv lock tables tables-update test sim typical crossings mismatch layout rules signoff check clean
+.PHONY: all venv lock tables tables-update test sim typical crossings mismatch datasheet layout rules signoff check clean
 
 all: tables typical
 
@@ -48,6 +48,10 @@ crossings: layout
 # only the 200 mismatch samples at slow and fast; rewrites their section of doc/crossings.md
 mismatch: layout
 	$(PYTHON) benches/crossings.py --mismatch
+
+# datasheet curves into doc/ and the ENG burst against the transistors at tt, outside CI
+datasheet: layout
+	$(PYTHON) benches/datasheet.py $(if $(ONLY),--only $(ONLY))
 
 layout: $(PYTHON)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py

@@ -262,8 +262,8 @@ def noise_curve():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize="small")
 
-    # ngspice applies each step's upper gain over the whole step, so its own integral reads lower than the
-    # plotted density's by about 1 % where the gain still rises.
+    # The block shares are ngspice's own integrals, which apply each step's upper gain over the whole step and
+    # read about 1 % lower than in_uvrms, the trapezoid of the density.
     total = curve["in_uvrms"]
     shares = [(cell, curve[f"noise_{key}_uvrms"]) for key, cell in NOISE_BLOCKS]
     shares += [(name, sources[source]) for source, name in NOISE_SOURCES]

@@ -23,8 +23,9 @@ XDUT vdd 0 ibias vcm in out goanna_bridge
 * evaluate leaves balanced at 0.
 optran 0 0 0 10u 20m 0
 
-* The trailing 1 keeps every device's integrated share in the integrated plot.
-noise v(out) vsig dec 20 100 5k 1
+* The 10 Hz grid ends on 5 kHz, and the trailing 1 keeps every device's integrated share in the
+* integrated plot.
+noise v(out) vsig lin 491 100 5k 1
 set analysis_plot = $curplot
 setplot previous
 setplot previous
@@ -39,10 +40,19 @@ if balanced < 0.5
   quit 1
 end
 setplot $analysis_plot
-let in_uvrms = 1e6*inoise_total
 let out_uvrms = 1e6*onoise_total
-echo "in_uvrms = $&in_uvrms"
 echo "out_uvrms = $&out_uvrms"
 print all > noise_shares.txt
+
+* INPUT-REFERRED NOISE, 100 HZ TO 5 KHZ
+* ngspice's own total refers each step to the input with the gain at the step's upper end and reads about 1 %
+* low where the gain still rises, so the band is integrated here from the input-referred density, by the
+* trapezoid on the 10 Hz grid, which reads high for a falling density.
+setplot previous
+let density = inoise_spectrum*inoise_spectrum
+let last = length(density) - 1
+let band = (mean(density)*length(density) - (density[0] + density[last])/2)*(frequency[1] - frequency[0])
+let in_uvrms = 1e6*sqrt(band)
+echo "in_uvrms = $&in_uvrms"
 .endc
 .end

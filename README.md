@@ -127,6 +127,35 @@ specification's ranges are recorded in `doc/crossings.md`.
   slow and 11249 Hz at ss with bcs passives at 50 C (`doc/crossings.md`).
 - R_eq is about 95 MOhm at tt instead of 80 MOhm, because f_low is placed at 80 Hz at tt for the noise row.
 
+## Model
+
+The model in `model/` predicts f_low from block runs at the corner, and the model bench (`model/bench.py`, the
+`model` command bench of `signoff/goanna.toml`) then runs the whole circuit once and prints the absolute error
+`fc_error_pct`. Its decks are in `model/decks/`, each including `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the
+drawn core is its extraction.
+
+| Run | Circuit | Gives |
+|---|---|---|
+| `bias.sp` | hp_core and loop_ota, X held on VCM, 20 ms power-on | the operating point (VR, VD, VCTL, GREP, GPAIR), the core's and the loop's noise current into X |
+| `blocks.sp` | copies of hp_core and loop_ota with the loop opened at that point | I_copy, I_sink, the replica's conductance at zero drain voltage and its gate slope, the followers' offset and gains, the loop amplifier's offset, the mirror's gm/ID |
+| `loads.sp` | every block, X driven, the pair's gate on VCM so that it is off | C_X, C_hp, the buffer and gain stage as one pole, X's leakage, their noise referred to X |
+| `blocks.sp`, 40 draws | as above with the kit's `_mismatch` sections and seeds 1001 to 1040 | the sigmas of the loop offset, of K and of the replica against the pair |
+| `response.sp` | the whole circuit | f_low_sim_hz, for the comparison only |
+
+The equations are in `model/equations.py`:
+
+    R_eq = 2 S K Rref g(x) (V_rep / V_ref) kappa_law kappa_track,   g(x) = (1 - e^-x) / x
+    H(f) = (C_hp / C_X) s R_eq C_X / (1 + s R_eq C_X) A0 / (1 + j f / f_h)
+
+f_low_pred_hz is where |H| falls 3 dB below its own 1 kHz value. kappa_law is the replica's measured
+conductance at zero drain voltage against the weak-inversion law (`doc/notes/model-drain-law.md`), and
+kappa_track carries the pair's gate-to-well offset against the replica's. Each Monte Carlo sigma enters
+sigma(f_low)/f_low through its sensitivity, and the bench stops when one lies more than a factor 1.5 from the
+figure that `model/mismatch.py` computes from the kit's Pelgrom coefficients and the devices' areas. The
+same runs at 1.08, 1.2 and 1.32 V give the mean f_low at each supply and `yield_pct`, the least share of the
+predicted population inside 60 to 160 Hz. `model/eng.py` writes a fixed-seed synthetic ENG record, and the bench
+prints the model's gain on its bursts and its rejection of the 50 Hz and of the drift.
+
 ## Own checks and planted faults
 
 `make rules` runs `layout/rule_check.py` on both drawn cells. On 2026-12-24 the worst LU.b distance was 7.5 um
@@ -138,6 +167,7 @@ write their layouts at test time (`tests/cases/rule_layouts.py`).
 | C_hp of one unit instead of four, netlist and drawing (`tests/faults/chp_one_unit.patch`) | hp_core.toml | hp_corner_extracted |
 | the pair's well strapped to VCM in the drawing (`tests/faults/pair_well_vcm.patch`) | hp_core.toml | lvs |
 | the buffer's Miller capacitor with one plate of four (`tests/faults/buffer_miller_one_plate.patch`) | goanna.toml | buffer_pm |
+| the model's replica taken as two units instead of four (`tests/faults/model_replica_two_units.patch`) | goanna.toml | model_agreement |
 
 ## Operating points
 
