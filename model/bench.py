@@ -22,7 +22,7 @@ SUPPLIES = (1.08, 1.2, 1.32)  # the specification's supply range
 SEEDS = tuple(range(1001, 1041))  # Monte Carlo draws, apart from the sign-off samples
 WORKERS = 4  # ngspice runs at a time, one thread each
 UNITS = 4  # S, replica units in parallel
-STEP = 0.1e-3  # half the central-difference step on VD and X, V
+STEP = 1e-3  # VD and X either side of VCM for the central difference, V
 GATE_STEP = 1e-3  # replica gate step for the slope factor, V
 IB_STEP = 1.01  # Ib step for the mirror's gm/ID
 R_SIG = 10e3  # the benches' source resistance
@@ -293,7 +293,7 @@ def main():
         # LOADS AND THE OPENED LOOP AT EACH SUPPLY
         def parameters(supply, nominal=1):
             op = ops[supply]
-            return {"supply": supply, "nominal": nominal, "with_noise": noise_flag(supply),
+            return {"supply": supply, "nominal": nominal, "with_noise": noise_flag(supply), "step": STEP,
                     "vcm_op": op["vcm"], "vr_op": op["vr"], "vd_op": op["vd"], "vctl_op": op["vctl"],
                     "grep_op": op["grep"]}
 

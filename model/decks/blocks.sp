@@ -18,7 +18,7 @@ VVD vds 0 {vd_op}
 VVR vrs vcm 0
 
 * REPLICA AND PAIR UNITS
-* Both gates on the replica's operating level, VD and X swept 0.1 mV either side of VCM.
+* Both gates on the replica's operating level, VD and X swept one step either side of VCM.
 IBU vdd ibu 200n
 XUNIT vdd 0 ibu vcm vcm xu vdu1 vru vctl gate gate ibou vdd vdd hp_core
 VGATE gate 0 {grep_op}
@@ -67,7 +67,9 @@ VIBOK sinkstep_ibo vdd 0
 .endif
 
 .control
-dc vdu -0.1m 0.1m 0.2m vxu -0.1m 0.1m 0.2m
+let low = -step
+let span = 2*step
+dc vdu $&low $&step $&span vxu $&low $&step $&span
 write blocks.raw all
 .endc
 .end

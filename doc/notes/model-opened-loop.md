@@ -25,3 +25,10 @@ no warning.
   earlier, they shifted the draws of the copies after them although `.if` leaves them out of a draw. Draw 1002
   at slow gave the loop amplifier 0.11 mV with them last and -0.34 mV with them before the followers, while
   the mirror copy ahead of both places read the same.
+
+## Step of the central difference
+
+The first sweep moved VD and X 0.1 mV either side of VCM. The replica's current then changes by 17 pA on 1.7 nA,
+close to what the solver's tolerance leaves (1e-4 of the current), and the replica's conductance at tt moved by
+0.34 % with the starting values (83.55 nS from gmin stepping, 83.83 nS from the closed loop's values). With 1 mV
+either side both starts give 83.853 nS, and the step's own curvature adds (1 mV / U_T)^2 / 6, 0.02 %.
