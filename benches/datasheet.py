@@ -1,7 +1,9 @@
 # Writes the datasheet's PNG curves into doc/. Every curve comes from signoff sim runs that this script starts
-# itself on benches/datasheet.toml, and the runs' figures are printed as tables beside it.
+# itself, on benches/datasheet.toml, benches/crossings.toml and benches/eng.toml, and the runs' figures are
+# printed as tables beside it.
 
 import argparse
+import csv
 import datetime
 import os
 import re
@@ -16,6 +18,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import eng_run
+import model_figures
 import noise_top
 
 CONFIG = "benches/datasheet.toml"
@@ -33,6 +37,11 @@ NOISE_TEMP = 50  # the noise row's at
 NOISE_BLOCKS = [("core", "hp_core"), ("loop", "loop_ota"), ("buffer", "buffer"), ("gain", "gain_stage")]
 NOISE_SOURCES = [("rsig", "RSIG, 10 kOhm source"), ("rcm", "RCM, VCM feed")]
 NOISE_AGREEMENT_PCT = 0.5
+
+CROSSINGS = "benches/crossings.toml"
+FARTHEST = "ss_wcs_hot"  # the crossing whose f_low lies farthest from 100 Hz in doc/crossings.md
+SAMPLES = 40
+SAMPLE_JOBS = 4
 
 THD_CORNERS = ["tt", "fast"]
 THD_VOUT_PP = [0.05, 0.1, 0.15, 0.2, 0.3, 0.4]  # V
@@ -315,12 +324,83 @@ def thd_curve():
     return save(figure, "thd.png"), [run]
 
 
+# MISMATCH AT THE FARTHEST CROSSING
+
+class Command:
+    """A run that another script starts, named in the summary like a signoff sim call."""
+
+    def __init__(self, text):
+        self.command = text
+
+    def text(self):
+        return self.command
+
+
+def sample_values(path, corner):
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle)
+                if row["row"] == "hp_mismatch_stretch" and row["where"].startswith(f"{corner} sample ")]
+    return np.array([float(row["value"]) for row in rows])
+
+
+def mismatch_curve():
+    out = os.path.join(RUNS, "mismatch")
+    command = ["signoff", "sim", CROSSINGS, "response", "--corner", FARTHEST, "--samples", str(SAMPLES),
+               "-j", str(SAMPLE_JOBS), "--out", out]
+    print(f"run: {' '.join(command)}", flush=True)
+    started = time.time()
+    subprocess.run(command, capture_output=True, text=True)
+    path = os.path.join(out, "spec", "values.csv")
+    if not os.path.exists(path) or os.path.getmtime(path) < started:
+        raise CurveFailed(f"{' '.join(command)} wrote no values table")
+    values = sample_values(path, FARTHEST)
+    if len(values) != SAMPLES:
+        raise CurveFailed(f"{' '.join(command)} gave {len(values)} samples of {SAMPLES}")
+    model = model_figures.run(CROSSINGS, FARTHEST)
+    mean, sigma = model["f_low_pred_hz"], model["f_low_pred_hz"] * model["sigma_f_low_pct"] / 100
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    width = 1.0
+    bins = np.arange(np.floor(values.min()) - 2, np.ceil(values.max()) + 3, width)
+    axes.hist(values, bins=bins, color="tab:blue", alpha=0.6, label=f"{SAMPLES} mismatch samples, transistors")
+    frequency = np.linspace(bins[0], bins[-1], 400)
+    density = np.exp(-0.5 * ((frequency - mean) / sigma) ** 2) / (sigma * np.sqrt(2 * np.pi))
+    axes.plot(frequency, SAMPLES * width * density, color="tab:orange",
+              label=f"model, {mean:.1f} Hz, sigma {sigma:.2f} Hz")
+    axes.axvline(LOW_WINDOW_HZ[0], color="tab:red", linestyle="--", label="hp_corner lower limit")
+    axes.set_xlabel("f_low (Hz)")
+    axes.set_ylabel("Samples per 1 Hz")
+    axes.set_title(f"{FARTHEST}, the crossing farthest from 100 Hz", fontsize="medium")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+
+    table(f"f_low at {FARTHEST}", ["Source", "Mean (Hz)", "Sigma (Hz)", "Least (Hz)", "Greatest (Hz)"], [
+        [f"{SAMPLES} samples", f"{values.mean():.2f}", f"{values.std(ddof=1):.2f}", f"{values.min():.2f}",
+         f"{values.max():.2f}"],
+        ["model", f"{mean:.2f}", f"{sigma:.2f}", "", ""],
+    ])
+    runs = [Command(" ".join(command)), Command(f"signoff sim {CROSSINGS} model --corner {FARTHEST}")]
+    return save(figure, "mismatch.png"), runs
+
+
+# ENG BURST
+
+def eng_curve():
+    figures = model_figures.run(corner="tt")
+    eng_run.compare(model_figures.response(figures), "model bench at tt")
+    runs = [Command("signoff sim signoff/goanna.toml model --corner tt"),
+            Command(f"signoff sim {eng_run.CONFIG} {eng_run.BENCH} --corner {eng_run.CORNER} --samples 0")]
+    return os.path.relpath(eng_run.FIGURE), runs
+
+
 # MAIN
 
 CURVES = {
     "gain": gain_curve,
     "noise": noise_curve,
     "thd": thd_curve,
+    "mismatch": mismatch_curve,
+    "eng": eng_curve,
 }
 
 
