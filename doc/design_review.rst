@@ -198,7 +198,7 @@ configurations against what the runs show. Each finding held.
      - a model that no row would catch
      - ``[[fault]] model_replica_two_units`` on ``spec:model_agreement`` in ``signoff/goanna.toml``.
      - the faults check of the whole ``signoff run signoff/goanna.toml``, which reruns the model bench at tt,
-       slow and fast on the patched copy
+       slow and fast on the patched copy (93.9 to 97.6 % at commit 1df4ea7)
    * - 21
      - A model that read C_hp from the netlist's intent instead of the drawn core would miss a wrong capacitor.
        With ``tests/faults/chp_one_unit.patch`` applied to a copy and the layout redrawn, the model bench at tt
@@ -208,10 +208,28 @@ configurations against what the runs show. Each finding held.
      - C_hp and C_X come from a small-signal run of the extracted core with X driven and the pair held off.
      - ``signoff sim signoff/goanna.toml model --corner tt`` on a copy of commit 609b2d1 with the patch applied
        and ``make layout`` rerun
+   * - 22
+     - The model's spread could be right at the sign-off corners and wrong where the mismatch row is judged.
+       At ss_wcs_hot, the crossing farthest from 100 Hz, the 40 mismatch samples give a mean of 67.54 Hz and a
+       sigma of 2.67 Hz. The model predicts 67.53 Hz and 3.46 Hz, against tolerances set before the run of 3 %
+       on the mean and 0.7 to 1.4 times on the sigma. Both hold, the sigma with a ratio of 1.30.
+     - a yield figure without a check
+     - The model bench runs at every crossing, and ``benches/crossings.py`` compares its mean and sigma with the
+       samples, counted by the model's own yield counter.
+     - ``make crossings`` at commit 24aef65 (``doc/crossings.md``), and ``doc/mismatch.png`` from
+       ``make datasheet`` at commit 096ef01
    * - 23
      - The plan's R_eq = 2 S K Rref g(x) read 91.7 MOhm at tt, while the resistor at X reads 96.2 MOhm, so a
        model on that equation alone would put f_low about 4 % high at every corner.
      - spends 4 % of the model's 10 % agreement
      - The replica's conductance at zero drain voltage is measured in the opened loop, and its ratio to the
        weak-inversion law (1.044 at tt) corrects R_eq. ``doc/notes/model-drain-law.md``.
-     - model_agreement at tt, slow and fast (0.07, 0.32 and 0.58 % at commit 609b2d1 and before)
+     - model_agreement at tt, slow and fast (0.29, 0.35 and 0.24 %, model bench at commit 096ef01)
+   * - 24
+     - The noise row is specified over 100 Hz to 5 kHz, but the bench's decade sweep stopped at 4467 Hz and took
+       ngspice's own integral, which refers each step with the gain at its upper end. At fast and 50 C it read
+       17.53 uV where the band integrates to 17.83 uV.
+     - hides 1.6 % of a binding row with 2.6 % margin
+     - A 10 Hz grid that ends on 5 kHz, and the trapezoid of the input-referred density as ``in_uvrms``.
+       ``doc/notes/noise-band-integration.md``.
+     - noise at tt, slow and fast in the whole sign-off run at commit 1df4ea7 (17.83 uV at fast)

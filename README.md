@@ -64,10 +64,11 @@ cells apart from the kit's deck.
 
 ## Results
 
-Figures from the whole `signoff run signoff/goanna.toml` and `signoff run signoff/hp_core.toml` in `.ci/run` on a
-clean clone (2026-12-24, 905 s on 8 cores for the whole `.ci/run`). In every whole-circuit bench hp_core and loop_ota are extracted from
-their layout (capacitance only) and the buffer and gain stage are schematics with estimated wire loads; signoff
-labels such a mix "met on the schematic". Noise is taken at 50 C on each process corner.
+The transistor rows are from the whole `signoff run signoff/goanna.toml` at commit 1df4ea7 (2026-12-24), the
+hp_core.toml row from the clean-clone `.ci/run` at commit 787be49, whose core and deck are unchanged since, and
+the model row from `signoff sim signoff/goanna.toml model --corner tt,slow,fast` at commit 096ef01. In every whole-circuit bench hp_core and loop_ota are extracted from their layout
+(capacitance only) and the buffer and gain stage are schematics with estimated wire loads; signoff labels such a
+mix "met on the schematic". Noise is taken at 50 C on each process corner.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -78,20 +79,22 @@ labels such a mix "met on the schematic". Noise is taken at 50 C on each process
 | gain_typ (dB) | 19.8 to 20.2 | 19.95 | | | extracted core | met |
 | gain (dB) | 19.5 to 20.5 | 19.95 | 19.91 | 19.91 | extracted core | met |
 | thd (%) | at most 1 | 0.168 | 0.172 | 0.204 | extracted core | met |
-| noise (uVrms, 50 C) | at most 18 | 15.64 | 14.27 | 17.53 | extracted core | met |
+| noise (uVrms, 50 C) | at most 18 | 15.88 | 14.48 | 17.83 | extracted core | met |
 | power (uW) | at most 7 | 6.45 | | | extracted core | met |
 | startup (mV) | at most 2 | 0.028 | 0.059 | 0.011 | extracted core | met |
 | loop_pm (deg) | at least 50 | 71.6 | 68.4 | 73.3 | extracted core | met |
 | buffer_pm (deg) | at least 50 | 101.1 | 78.6 | 73.2 | extracted core | met |
 | gain_pm (deg) | at least 50 | 66.2 | 59.5 | 63.3 | extracted core | met |
-| model_agreement (%) | at most 10 | | | | | pending, model not built |
+| model_agreement (%) | at most 10 | 0.29 | 0.35 | 0.24 | model against extracted core | met |
 | hp_corner_stretch (Hz), stretch | 80 to 125 | 79.9 | 71.4 | 93.6 | extracted core | missed at tt and slow |
 | hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 65.2 lowest | | extracted core | missed at slow |
 
 f_low is placed low in its window on purpose. The pair's channel gives 1.85 times a resistor's thermal noise
 (`doc/notes/pseudo-resistor-noise.md`), and its share of the noise grows as the square root of f_low, so the
 stretch band's lower edge is given up to meet the binding noise row at fast. At fast the noise splits into core
-16.45, buffer 4.04, gain stage 4.42 and loop 0.22 uVrms.
+16.54, buffer 4.18, gain stage 4.61 and loop 0.23 uVrms. The noise row is the trapezoid of the input-referred
+density over exactly 100 Hz to 5 kHz, and the block figures are ngspice's own integrals, about 1 % under it
+(`doc/notes/noise-band-integration.md`).
 
 The start-up row reads the replica gate GREP and the pair's gate-to-well voltage GPAIR - M, whichever is larger.
 GPAIR itself follows M and so carries X's own R_eq C_hp settling, which does not move the resistor. The bench
@@ -115,7 +118,8 @@ OUT's DC offset from VCM (`out_offset_mv` of the power bench, no row) is -4.1 mV
 gain stage instead of the buffer's gate current.
 
 Every open item, with its figure and reason, is in `signoff/pending`, which CI prints. The crossings of the
-specification's ranges are recorded in `doc/crossings.md`.
+specification's ranges, with the model beside the transistors at each, are recorded in `doc/crossings.md`, and
+the datasheet is `doc/datasheet.md`.
 
 ## Budgets that moved
 
@@ -189,6 +193,10 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
   signoff's 30 minute limit. The planted fault on the buffer is therefore one plate of the four (buffer_pm
   39.4, 50.0 and 17.3 deg at tt, slow and fast).
 - The power-on costs 10 to 30 s a run against gmin stepping, which CI's time carries.
+- The model lies within 0.81 % of the transistors at every corner and crossing but tt_bcs_cold, where it
+  reads 4.2 % high. There the buffer moves 1.042 times X in the whole circuit against 1.0005 times with X
+  driven, and the path is not traced (`doc/notes/model-buffer-gain-cold.md`).
+- The noise row at fast reads 17.83 uV against 18 uV, 1 % margin.
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
   the tail node (`doc/notes/buffer-isolbox-convergence.md`).
 
@@ -208,6 +216,7 @@ configuration in `signoff/`:
 
     make check
 
-`make sim BENCH=thd CORNER=slow` runs one bench at one corner, `make crossings` runs each block's shortest bench
-at the crossings and rewrites `doc/crossings.md`, and `make tables` rebuilds the gm/ID tables in `gmid/tables/`
-from ngspice sweeps of the kit.
+`make sim BENCH=thd CORNER=slow` runs one bench at one corner (`BENCH=model` the model bench), `make crossings`
+runs each block's shortest bench and the model at the crossings and rewrites `doc/crossings.md`, `make datasheet`
+writes the datasheet's curves into `doc/` (about 50 minutes, of which the THD curve takes 35), and `make tables`
+rebuilds the gm/ID tables in `gmid/tables/` from ngspice sweeps of the kit.

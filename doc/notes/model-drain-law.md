@@ -16,7 +16,7 @@ the ideal figure.
 ## Fix
 
 The model keeps the equation and adds a measured correction, kappa_law = (I_rep / (G0 V_rep)) / g(x), with G0
-from the opened loop's block run. It reads 1.044 at tt, 1.046 at slow and 1.036 at fast (model bench, commit
-609b2d1). The pair's gate-to-well offset against the replica's (-0.16 mV at tt, from the followers and from
+from the opened loop's block run. It reads 1.040 at tt, 1.046 at slow and 1.032 at fast (model bench, commit
+096ef01). The pair's gate-to-well offset against the replica's (-0.16 mV at tt, from the followers and from
 the share of X's offset that the pair follower does not pass on) is the second correction, 0.996 at tt. With
-both, the model's f_low lies within 0.6 % of the whole circuit at tt, slow and fast.
+both, the model's f_low lies within 0.35 % of the whole circuit at tt, slow and fast (same run).

@@ -16,5 +16,5 @@ sinks 1.30 mV against 1.88 mV.
 ## Fix
 
 The opened-loop run measures b = (gm/ID)_sink / (gm/ID)_follower with VCTL 1 mV higher on one copy of hp_core,
-and the Pelgrom sum weighs each sink by b. b is 0.55 at tt, 0.51 at slow and 0.61 at fast, and the Monte Carlo
-sigma is now 0.83, 1.29 and 1.16 times its Pelgrom figure at tt, slow and fast (model bench, commit 609b2d1).
+and the Pelgrom sum weighs each sink by b. b is 0.55 at tt, 0.51 at slow and 0.61 at fast. With 40 draws the Monte
+Carlo sigma is 1.27, 1.30 and 1.24 times its Pelgrom figure at tt, slow and fast (model bench, commit 096ef01).
