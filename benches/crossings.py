@@ -147,9 +147,9 @@ def mismatch_only():
     return 1 if failures else 0
 
 
-def sample_values(corner):
+def sample_values(corner, path=SAMPLE_VALUES):
     """f_low of every sample of the last mismatch run at the corner, from signoff sim's values table."""
-    with open(SAMPLE_VALUES, newline="") as handle:
+    with open(path, newline="") as handle:
         rows = [row for row in csv.DictReader(handle)
                 if row["row"] == "hp_mismatch_stretch" and row["where"].startswith(f"{corner} sample ")]
     return [float(row["value"]) for row in rows]

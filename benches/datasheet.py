@@ -3,7 +3,6 @@
 # printed as tables beside it.
 
 import argparse
-import csv
 import datetime
 import os
 import re
@@ -17,7 +16,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from model import rawfile
+import crossings
 import eng_run
 import model_figures
 import noise_top
@@ -187,22 +189,14 @@ def gain_curve():
 # NOISE
 
 def read_raw(path):
-    """Vectors of an ngspice ASCII raw file with one real plot."""
-    # The r3_cmc parts have spaces in their names ("nr1_body thermal noise"), which model/rawfile.py refuses, so
-    # variable lines are split on tabs here.
-    with open(path) as handle:
-        lines = handle.read().split("\n")
-    if "Flags: real" not in lines:
+    """Vectors of an ngspice raw file with one real plot."""
+    try:
+        plot = rawfile.read_one(path)
+    except rawfile.RawFileError as error:
+        raise CurveFailed(str(error)) from None
+    if plot.is_complex:
         raise CurveFailed(f"{path}: not one real plot")
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-    first = lines.index("Variables:") + 1
-    names = [lines[first + index].split("\t")[2] for index in range(count)]
-    tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise CurveFailed(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
-    values = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
-    return dict(zip(names, values.T))
+    return dict(plot.vectors)
 
 
 def block_densities(vectors):
@@ -336,13 +330,6 @@ class Command:
         return self.command
 
 
-def sample_values(path, corner):
-    with open(path, newline="") as handle:
-        rows = [row for row in csv.DictReader(handle)
-                if row["row"] == "hp_mismatch_stretch" and row["where"].startswith(f"{corner} sample ")]
-    return np.array([float(row["value"]) for row in rows])
-
-
 def mismatch_curve():
     out = os.path.join(RUNS, "mismatch")
     command = ["signoff", "sim", CROSSINGS, "response", "--corner", FARTHEST, "--samples", str(SAMPLES),
@@ -353,7 +340,7 @@ def mismatch_curve():
     path = os.path.join(out, "spec", "values.csv")
     if not os.path.exists(path) or os.path.getmtime(path) < started:
         raise CurveFailed(f"{' '.join(command)} wrote no values table")
-    values = sample_values(path, FARTHEST)
+    values = np.array(crossings.sample_values(FARTHEST, path))
     if len(values) != SAMPLES:
         raise CurveFailed(f"{' '.join(command)} gave {len(values)} samples of {SAMPLES}")
     model = model_figures.run(CROSSINGS, FARTHEST)
