@@ -8,13 +8,15 @@ ratio instead of the PMOS threshold. The stage needs no trim and no external par
 
 ## Features
 
-- High-pass corner 80 Hz typical, 67 to 97 Hz over process, supply, temperature and the passives' corners
-- Upper corner 7.6 kHz typical, 5.3 to 11.2 kHz
+- High-pass corner 80 Hz typical, 67 to 94 Hz over process, supply, temperature and the passives' corners
+- Upper corner 7.6 kHz typical, 5.3 to 11.3 kHz
 - Gain 19.95 dB at 1 kHz, 0.17 % THD at 200 mVpp out
 - 17.8 uVrms input-referred noise over 100 Hz to 5 kHz at 50 C, worst process corner
 - 6.5 uW at 1.2 V, from 1.08 to 1.32 V and 10 to 50 C
 - Drawn and extracted core (replica loop, pseudo-resistor and capacitor), 33000 um2
 - A model of the corner and its spread, checked against the transistors at every corner and crossing
+
+The figures above are those of the tables below, from the extracted core, and each names its run there.
 
 ## Block diagram
 
