@@ -4,7 +4,7 @@ import re
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NETLISTS = ["cells/loop_ota.spice", "cells/hp_core.spice"]
+NETLISTS = ["cells/loop_ota.spice", "cells/hp_bias.spice", "cells/hp_channel.spice"]
 OUTPUT = "build/gds/devices.gds"
 
 KIT_NAMES = {
