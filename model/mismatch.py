@@ -42,11 +42,14 @@ def kit_coefficients(pdk_root=None):
 
 
 def devices(cell_path):
-    """Each MOS instance of a schematic subcircuit: name -> (type, W um, L um)."""
-    text = Path(cell_path).read_text()
+    """Each MOS instance of a schematic subcircuit and of the files it includes: name -> (type, W um, L um)."""
+    cell_path = Path(cell_path)
+    text = cell_path.read_text()
+    found = {}
+    for name in re.findall(r"^\.include\s+['\"]?([^'\"\s]+)", text, re.M | re.I):
+        found.update(devices(cell_path.parent / name))
     parameters = {name: number(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+[fpnumk]?)\b", "\n".join(
         line for line in text.splitlines() if line.startswith(".param")))}
-    found = {}
     for line in text.splitlines():
         match = re.match(r"^(X\w+)\s.*?\s(sg13_lv_[np]mos)\s+w=(\S+)\s+l=(\S+)", line)
         if not match:
