@@ -1,5 +1,4 @@
 goanna-bridge start-up bench
-.include cells/goanna_bridge.spice
 
 * 10 US RAMP ON SUPPLY, MID-RAIL AND BIAS CURRENT
 VDD vdd 0 pwl(0 0 10u {vdd})
@@ -12,34 +11,52 @@ VSIG sig vcms dc 0
 RSIG sig in 10k
 CLOAD out 0 1p
 
-XDUT vdd 0 ibias vcm in out goanna_bridge
+* WHOLE CIRCUIT
+* The blocks stand here as in goanna_bridge rather than inside it, because signoff renames an inner net of an
+* extracted cell (xcore.xch.m to xcore.xch_m) only where the deck itself places that cell.
+XCORE vdd 0 ibias vcm in x vd vr vctl grep gpair ibo ibb ibg hp_core
+XLOOP vdd 0 vr vd vctl ibo loop_ota
+XBUF vdd 0 x xb xb ibb buffer
+XGAIN vdd 0 xb fb fb out vcm ibg gain_stage
+
+* WIRE LOADS AS IN THE TOP LEVEL
+CW_X x 0 5f
+CW_VD vd 0 2f
+CW_VR vr 0 2f
+CW_VCTL vctl 0 2f
+CW_XB xb 0 5f
+CW_FB fb 0 3f
+CW_OUT out 0 5f
+CW_IBO ibo 0 2f
+CW_IBB ibb 0 2f
+CW_IBG ibg 0 2f
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
-save vcm xdut.grep xdut.gpair xdut.xcore.m xdut.x xdut.vd xdut.vr
+save vcm grep gpair xcore.xch.m x vd vr
 
 * The final values are taken at 25 ms of the same ramp, not from an operating point, because the
 * transient fallback of a failed op starts every source from its zero time value. X, M and GPAIR settle
 * with R_eq C_hp (about 2 ms), and the 20 ms and 25 ms values must agree to show it.
 tran 1u 25m
 let settled = 0
-let well_v = v(xdut.gpair) - v(xdut.xcore.m)
+let well_v = v(gpair) - v(xcore.xch.m)
 let grep_5ms = -1
 let gpair_5ms = -1
 let m_5ms = -1
 let x_5ms = -1
-meas tran grep_5ms find v(xdut.grep) at=5m
-meas tran gpair_5ms find v(xdut.gpair) at=5m
-meas tran m_5ms find v(xdut.xcore.m) at=5m
-meas tran x_5ms find v(xdut.x) at=5m
-meas tran grep_20ms find v(xdut.grep) at=20m
-meas tran grep_final find v(xdut.grep) at=25m
+meas tran grep_5ms find v(grep) at=5m
+meas tran gpair_5ms find v(gpair) at=5m
+meas tran m_5ms find v(xcore.xch.m) at=5m
+meas tran x_5ms find v(x) at=5m
+meas tran grep_20ms find v(grep) at=20m
+meas tran grep_final find v(grep) at=25m
 meas tran well_20ms find well_v at=20m
 meas tran well_final find well_v at=25m
-meas tran gpair_final find v(xdut.gpair) at=25m
-meas tran x_final find v(xdut.x) at=25m
-meas tran vd_final find v(xdut.vd) at=25m
-meas tran vr_final find v(xdut.vr) at=25m
+meas tran gpair_final find v(gpair) at=25m
+meas tran x_final find v(x) at=25m
+meas tran vd_final find v(vd) at=25m
+meas tran vr_final find v(vr) at=25m
 meas tran vcm_final find v(vcm) at=25m
 
 * The loop may sit up to 3 mV from balance, eight sigma of loop_ota's offset, as in every other bench.
