@@ -14,8 +14,8 @@ CASE = ROOT / "tests" / "cases" / "noise_shares.txt"
 
 def test_device_totals_only():
     shares = noise_top.device_shares(CASE.read_text().splitlines())
-    assert set(shares) == {"xdut.xcore.xmaa", "xdut.xcore.xmab", "xdut.xbuf.xm1a", "xdut.xgain.xrg"}
-    assert shares["xdut.xcore.xmab"] == pytest.approx(16e-12)
+    assert set(shares) == {"xdut.xcore.xch.xmaa", "xdut.xcore.xch.xmab", "xdut.xbuf.xm1a", "xdut.xgain.xrg"}
+    assert shares["xdut.xcore.xch.xmab"] == pytest.approx(16e-12)
 
 
 def test_blocks_add_in_power():
@@ -46,13 +46,13 @@ def test_listing_prints_blocks(tmp_path):
 
 
 def test_garbled_listing_fails(tmp_path):
-    result = run_post(tmp_path, "inoise_total_n.xdut.xcore.xmaa = \nnothing here\n")
+    result = run_post(tmp_path, "inoise_total_n.xdut.xcore.xch.xmaa = \nnothing here\n")
     assert result.returncode != 0
 
 
 def test_one_garbled_share_fails():
     lines = CASE.read_text().splitlines()
-    lines[2] = "inoise_total_n.xdut.xcore.xmab.nsg13_lv_pmos = 4.0e-0x6"
+    lines[2] = "inoise_total_n.xdut.xcore.xch.xmab.nsg13_lv_pmos = 4.0e-0x6"
     with pytest.raises(ValueError):
         noise_top.device_shares(lines)
 
