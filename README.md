@@ -35,13 +35,22 @@ corners, which removed most of the transistor corner's share of the f_low spread
 | Block | File | Ports |
 |---|---|---|
 | hp_core | `cells/hp_core.spice` | VDD VSS IBIAS VCM IN X VD VR VCTL GREP GPAIR IB_OTA IB_BUF IB_GAIN |
+| hp_bias | `cells/hp_bias.spice` | VDD VSS IBIAS VCM VD VR VCTL GREP IB_OTA |
+| hp_channel | `cells/hp_channel.spice` | VDD VSS IBIAS VCM VCTL IN X GPAIR IB_BUF IB_GAIN |
 | loop_ota | `cells/loop_ota.spice` | VDD VSS INP INN OUT IB |
 | buffer | `cells/buffer.spice` | VDD VSS IN INN OUT IB |
 | gain_stage | `cells/gain_stage.spice` | VDD VSS IN INN FB OUT VCM IB |
 | top level | `cells/goanna_bridge.spice` | VDD VSS IBIAS VCM IN OUT |
 
+hp_core is one hp_bias (Ib diode, Rref and its copy, replica with its sink and follower, loop_ota's bias copy)
+and one hp_channel (balanced pair, pair follower and sink with its low-pass from VCTL, C_hp, the buffer's and gain
+stage's bias copies). It is drawn, extracted and checked as one cell, so an inner net of the extracted core
+carries its part's instance name (M is `xch_m` there and `xch.m` in the schematic).
+
 The buffer's INN and the gain stage's INN and FB are ports so that the loop benches can break each loop at the
-amplifier's inverting input; the top level ties them. GREP and GPAIR are ports for the start-up bench.
+amplifier's inverting input; the top level ties them. GREP and GPAIR are ports for the start-up bench. That bench
+also reads M, so it places the four blocks itself, as the loop benches do. signoff renames an extracted cell's
+inner nets only on an instance that the deck itself places.
 
 ## Drawn core
 
