@@ -43,6 +43,10 @@ The 50 C row adds `--at temp=50` at tt.
 | idd_ua | at most 6 (tt) | 5.86 | 5.22 | 6.34 | 5.92 |
 | out_offset_mv | | 0.08 | 0.11 | 0.26 | 0.10 |
 
+Twenty mismatch samples at slow (`--corner slow --samples 20`, the same command with `--samples 20`)
+gave 58.5 to 64.2 deg of margin, an output offset of -0.33 to 0.59 mV (0.23 mV sigma) and 41.3 to
+47.7 Ohm at 5 kHz.
+
 Phase margin, supply current at tt and output impedance up to 1 kHz are met. Output impedance at
 5 kHz and noise are not.
 
