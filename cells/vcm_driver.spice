@@ -9,11 +9,11 @@ XAMP VDD VSS IN OUT OUT IB vcm_amplifier
 .param wmir=0.5u lmir=10u      ; IB copy, long half as in hp_bias
 .param wcas=1u lcas=1u         ; IB copy, cascode half as in hp_bias
 .param wpb=2u lpb=10u          ; PMOS bias unit, 18 nA at 0.34 V
-.param wtail=2u ltail=5u       ; tail unit, 94 nA, 48 of them for 4.5 uA
-.param wpair=10u lpair=5u      ; input unit, lower half, W/L 2 keeps it in weak inversion (gm/ID 29)
+.param wtail=2u ltail=5u       ; tail unit, 95 nA, 39 of them for 3.71 uA at tt
+.param wpair=14u lpair=7u      ; input unit, lower half, W/L 2 keeps it in weak inversion, twice the area of 10/5 for half the flicker
 .param wptop=40u lptop=1u      ; input unit, upper half, S 20 times the lower half
 .param wnc=10u lnc=2u          ; NMOS cascode unit
-.param wload=10u lload=2u      ; load unit, 0.56 uA at 0.38 V
+.param wload=20u lload=4u      ; load unit, 0.45 uA at 0.37 V, four times the area of 10/2 for a quarter of the flicker
 .param wpc=10u lpc=1u          ; PMOS cascode unit
 .param wstack=0.5u lstack=4u   ; class-AB diode stacks
 .param wfl=0.5u lfl=2u         ; floating class-AB pair
@@ -106,15 +106,6 @@ XT36 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wt
 XT37 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
 XT38 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
 XT39 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT40 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT41 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT42 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT43 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT44 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT45 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT46 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT47 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
-XT48 TAIL NTAIL VSS VSS sg13_lv_nmos w={wtail} l={ltail} as={wtail*0.34u} ad={wtail*0.34u} ps={2*(wtail+0.34u)} pd={2*(wtail+0.34u)}
 
 * INPUT PAIR
 * Each unit is self-cascoded: both halves share the gate, so the pair's output resistance rises
@@ -217,7 +208,7 @@ XKD1 KSTACK KSTACK VDD VDD sg13_lv_pmos w={1u} l={2u} as={1u*0.34u} ad={1u*0.34u
 XKD2 PCAS PCAS KSTACK VDD sg13_lv_pmos w={1u} l={2u} as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
 
 * LOAD MIRROR
-* The 73 kOhm source resistors take 0.16 V. They set the load's share of the white noise to
+* The 88 kOhm source resistors take 0.16 V. They set the load's share of the white noise to
 * 2 UT over that drop, and more drop leaves the pair in triode at slow.
 XLD1 MIRROR MIRROR SD VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}    ; four units a side
 XLD2 MIRROR MIRROR SD VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
@@ -227,10 +218,10 @@ XLO1 LO MIRROR SO VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wloa
 XLO2 LO MIRROR SO VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
 XLO3 LO MIRROR SO VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
 XLO4 LO MIRROR SO VDD sg13_lv_pmos w={wload} l={lload} as={wload*0.34u} ad={wload*0.34u} ps={2*(wload+0.34u)} pd={2*(wload+0.34u)}
-XRD1 VDD RD1 VSS rppd w=0.5u l=70u    ; two segments, 73 kOhm typical
-XRD2 RD1 SD VSS rppd w=0.5u l=70u
-XRO1 VDD RO1 VSS rppd w=0.5u l=70u
-XRO2 RO1 SO VSS rppd w=0.5u l=70u
+XRD1 VDD RD1 VSS rppd w=0.5u l=84u    ; two segments, 88 kOhm typical
+XRD2 RD1 SD VSS rppd w=0.5u l=84u
+XRO1 VDD RO1 VSS rppd w=0.5u l=84u
+XRO2 RO1 SO VSS rppd w=0.5u l=84u
 
 * CLASS-AB CONTROL
 * Two diodes in each stack against the floating device and the output device make a translinear
@@ -243,18 +234,32 @@ XFP GATE_N BIAS_P GATE_P VDD sg13_lv_pmos w={wfl} l={lfl} as={wfl*0.34u} ad={wfl
 XFN GATE_P BIAS_N GATE_N VSS sg13_lv_nmos w={wfl} l={lfl} as={wfl*0.34u} ad={wfl*0.34u} ps={2*(wfl+0.34u)} pd={2*(wfl+0.34u)}
 
 * OUTPUT
-XOP1 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}    ; four units, 0.98 uA quiescent at tt with the 0.2 uA of Rref
+XOP1 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}    ; eight units, 1.84 uA quiescent at tt with the 0.2 uA of Rref
 XOP2 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
 XOP3 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
 XOP4 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
-XON1 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}    ; four units, 0.77 uA quiescent at tt
+XOP5 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XOP6 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XOP7 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XOP8 OUT GATE_P VDD VDD sg13_lv_pmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XON1 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}    ; eight units, 1.63 uA quiescent at tt
 XON2 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
 XON3 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
 XON4 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XON5 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XON6 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XON7 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
+XON8 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*0.34u} ps={2*(wout+0.34u)} pd={2*(wout+0.34u)}
 
 * COMPENSATION
 * GATE_P carries the dominant pole. The capacitor goes to VDD, because a Miller capacitor to OUT
 * would put a right-half-plane zero at gm of the output stage over Cc, near the crossing.
-XCC GATE_P VDD cap_cmim w=32u l=32u    ; 1.5 pF, loop crossing 0.81 MHz at tt
+* XRZ puts a zero above the crossing in series with XCC. It returns most of the phase that the
+* mirror and the self-cascode nodes take at the crossing, and the gain margin stays at 14 dB.
+* XCG carries GATE_P's swing onto GATE_N past the floating pair, whose pole near 4 MHz otherwise
+* delays the NMOS half of the output by about 10 deg at the crossing.
+XCC CZ VDD cap_cmim w=30u l=30u    ; 1.3 pF, loop crossing 1.2 MHz at tt
+XRZ GATE_P CZ VSS rppd w=0.5u l=100u    ; 52 kOhm, zero at 2.3 MHz
+XCG GATE_P GATE_N cap_cmim w=14u l=14u    ; 0.29 pF, 0.5 pF and more lost margin at fast
 
 .ends vcm_amplifier
