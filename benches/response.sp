@@ -1,4 +1,9 @@
 goanna-bridge response bench
+* cells that a configuration does not list come from these includes
+.include cells/hp_core.spice
+.include cells/loop_ota.spice
+.include cells/buffer.spice
+.include cells/gain_stage.spice
 .include cells/goanna_bridge.spice
 
 * SUPPLIES AND BIAS
