@@ -3,7 +3,9 @@ import re
 import sys
 from collections import defaultdict
 
-BLOCKS = {"xcore": "core", "xbuf": "buffer", "xgain": "gain", "xloop": "loop"}
+BLOCKS = {"xcore": "core", "xch": "core", "xbias": "core", "xbuf": "buffer", "xgain": "gain",
+          "xloop": "loop", "xvcm": "driver"}
+INSTANCE = re.compile(r"^([a-z]+?)(\d*)$")
 SHARE = re.compile(r"^inoise_total_n\.(.+?) = ([-+0-9.eE]+)$")
 DEVICE_TOTAL = re.compile(r"^(xdut\.\S+?)\.n(?:sg13_lv_[np]mos|r1)$")
 
@@ -24,10 +26,20 @@ def device_shares(lines):
     return shares
 
 
+def block_of(instance):
+    """The array's channels carry an index, and the bench reads channel 0."""
+    match = INSTANCE.match(instance)
+    if not match or match.group(1) not in BLOCKS:
+        return "other"
+    if match.group(2) not in ("", "0"):
+        return "other_channels"
+    return BLOCKS[match.group(1)]
+
+
 def block_shares(shares):
     blocks = defaultdict(float)
     for device, power in shares.items():
-        blocks[BLOCKS.get(device.split(".")[1], "other")] += power
+        blocks[block_of(device.split(".")[1])] += power
     return blocks
 
 

@@ -62,3 +62,12 @@ def test_missing_listing_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_top.py")],
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_array_instances():
+    assert noise_top.block_of("xch0") == "core"
+    assert noise_top.block_of("xbias") == "core"
+    assert noise_top.block_of("xvcm") == "driver"
+    assert noise_top.block_of("xgain0") == "gain"
+    assert noise_top.block_of("xbuf12") == "other_channels"
+    assert noise_top.block_of("xcore") == "core"
