@@ -7,9 +7,12 @@ CONFIG ?= signoff/goanna.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= response
 CORNER ?= tt
-BENCHES = response bandpass thd noise power startup
+BENCHES = response bandpass thd noise power startup loop_pm buffer_pm gain_pm
+ARRAY_BENCHES = response bandpass thd noise power startup loop_pm vcm_pm crosstalk
+JOBS ?= 8
+CORNERS = tt slow fast
 
-.PHONY: all venv lock tables tables-update test sim typical crossings mismatch datasheet layout rules signoff check clean
+.PHONY: all venv lock tables tables-update test sim typical array steps crossings mismatch datasheet layout rules signoff check clean
 
 all: tables typical
 
@@ -38,16 +41,26 @@ sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 typical: layout
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim signoff/goanna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+array: layout
+	signoff sim signoff/array16.toml $(ARRAY_BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+# 300 mV input steps on one channel and on the array, outside CI
+steps: layout
+	for corner in $(CORNERS); do \
+	  signoff sim benches/step_single.toml step --corner $$corner --out build/steps/single_$$corner || exit 1; \
+	  signoff sim benches/step_array.toml step --corner $$corner --out build/steps/array_$$corner || exit 1; done
 
 # each block's shortest bench and the model at the crossings, outside CI; writes doc/crossings.md
 # (CROSSINGS=--keep-wide leaves the 200-sample section as it was recorded)
 crossings: layout
 	$(PYTHON) benches/crossings.py $(CROSSINGS)
 
-# only the 200 mismatch samples at slow and fast; rewrites their section of doc/crossings.md
+# the 200 mismatch samples at slow and fast and 40 arrays at slow; rewrites their sections of doc/crossings.md
 mismatch: layout
 	$(PYTHON) benches/crossings.py --mismatch
+	$(PYTHON) benches/array_mismatch.py
 
 # datasheet curves into doc/ and the ENG burst against the transistors at tt, outside CI
 datasheet: layout
@@ -58,7 +71,8 @@ layout: $(PYTHON)
 	$(PYTHON) layout/draw.py
 
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do start=$$(date +%s); signoff run $$config || status=1; \
+	  echo "$$config: $$(( $$(date +%s) - start )) s"; done; exit $$status
 
 check: test tables layout rules signoff
 

@@ -20,7 +20,8 @@ eases a limit.
      - blocks hp_corner
      - hp_core, once drawn, gets its own ``analog`` configuration with one row on the extracted netlist, and the
        models configuration takes its layout key.
-     - not built yet (``signoff/pending``)
+     - ``signoff/hp_core.toml``: hp_corner_extracted on the extracted core at tt, slow and fast, and the
+       pair_well_vcm fault caught by LVS
    * - 2
      - f_high budgeted as the bare Rf*Cf pole. Above the pole Cf takes the feedback factor towards 1, so the
        op-amp adds (G - 1)/(2 pi GBW): 4.9 kHz at slow with GBW 0.75 MHz, 12.1 kHz at fast with an ideal op-amp.
@@ -48,7 +49,8 @@ eases a limit.
      - degrades margin
      - R_eq set in design (through Rref) so that the measured f_low is 100 Hz at tt, C_hp kept at 20 pF; the
        crossings include wcs at 50 C and bcs at 10 C.
-     - response.f_low_hz; crossing runs (not built yet)
+     - response.f_low_hz at tt, slow and fast; the eleven crossings of ``make crossings`` at commit 24aef65
+       (``doc/crossings.md``), with wcs at 50 C (67.6 Hz at tt, 67.3 Hz at ss) and bcs at 10 C (93.9 Hz at tt)
    * - 6
      - Loop compensation placed at VCTL, which carries the non-dominant pole of a two-stage Miller OTA; at 50 nA
        per side the loop would need Cc near 35 pF.
@@ -89,7 +91,8 @@ A second reading of the plan added three cases. Each held, and each is now a row
      - blocks hp_corner on the extracted layout
      - loop_ota is drawn in the same script as hp_core and the extracted loop is closed with the extracted
        amplifier in both configurations.
-     - not built yet (``signoff/pending``, hp_core_layout)
+     - loop_ota's DRC and LVS in ``signoff/hp_core.toml``, and every whole-circuit bench of
+       ``signoff/goanna.toml`` with hp_core and loop_ota extracted
    * - 11
      - The pair's gate settles apart from the replica's, through its own follower and the RC low-pass on its
        sink, so a start-up figure taken on GREP alone can pass while the resistor is still far from its value.
@@ -102,7 +105,7 @@ A second reading of the plan added three cases. Each held, and each is now a row
      - hides a failure
      - vg_error_mv is an absolute value. fc_error_pct is defined as the absolute relative error, with tests on a
        prediction too low and one too high.
-     - startup.vg_error_mv; the model (not built yet)
+     - startup.vg_error_mv; model_agreement (``fc_error_pct``) in ``signoff/goanna.toml``
 
 A review of the first landed circuit worked four more cases through it at the corners and crossings. Each held.
 
