@@ -8,22 +8,19 @@ INS = " ".join(f"in{n}" for n in range(N))
 OUTS = " ".join(f"out{n}" for n in range(N))
 XS = " ".join(f"xdut.x{n}" for n in range(N))
 START_AC = """* OPERATING POINT
-* A 10 ms power-on at a 30 us step from X and M at mid-rail stands in for the single channel's 20 ms at
-* 10 us, which takes two minutes on the array. Each analysis solves its own point again and is checked on it.
+* A 10 ms power-on at a 30 us step stands in for the single channel's 20 ms at 10 us, which takes two
+* minutes on the array. Each analysis solves its own point again and is checked on it.
 optran 0 0 0 30u 10m 0"""
 START_TRAN = """* OPERATING POINT
-* A 20 ms power-on at a 30 us step, with no .ic, because an .ic would also hold X and M in the transient's
-* own operating point. The transient is checked on its first point.
+* A 20 ms power-on at a 30 us step. The transient is checked on its first point.
 optran 0 0 0 30u 20m 0"""
-IC = "\n".join(f".ic v(xdut.x{n})={{vdd/2}} v(xdut.xch{n}.m)={{vdd/2}}" for n in range(N))
-IC_BLOCKS = "\n".join(f".ic v(x{n})={{vdd/2}} v(xch{n}.m)={{vdd/2}}" for n in range(N))
 SHARED = """VDD_BIAS vdd vdd_bias 0
 VDD_LOOP vdd vdd_loop 0
 VDD_VCM vdd vdd_vcm 0
 VDD_CH vdd vdd_ch 0
 VVCMB vcmb_out vcmb 0"""
 
-def head(title, sources, ic=""):
+def head(title, sources):
     return f"""goanna-bridge array {title} bench
 {WRITTEN}
 .include cells/goanna_array16.spice
@@ -38,7 +35,7 @@ IB vdd ibias 200n
 {chr(10).join(f"CLOAD{n} out{n} 0 1p" for n in range(N))}
 
 XDUT vdd 0 ibias vcm {INS} {OUTS} goanna_array16
-{ic}
+
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 """
 
@@ -157,7 +154,7 @@ end
 """
 
 noise_sources = "* CHANNEL 0 FROM THE SOURCE, THE OTHERS IDLE\nVSIG sig vcms dc 0 ac 1\nRSIG0 sig in0 10k\n" + "\n".join(f"RSIG{n} vcms in{n} 10k" for n in range(1, N))
-noise = head("input-referred noise", noise_sources, IC) + f""".control
+noise = head("input-referred noise", noise_sources) + f""".control
 {START_AC}
 
 * The 10 Hz grid ends on 5 kHz, and the trailing 1 keeps every device's integrated share in the
@@ -185,7 +182,7 @@ echo "in_uvrms = $&in_uvrms"
 """
 
 
-def blocks_head(title, extra_supplies, ib_line="IB vdd ibias 200n", sig="VSIG sig vcms dc 0", ic="", inputs=None):
+def blocks_head(title, extra_supplies, ib_line="IB vdd ibias 200n", sig="VSIG sig vcms dc 0", inputs=None):
     inputs = inputs or "\n".join(f"RSIG{n} sig in{n} 10k" for n in range(N))
     return f"""goanna-bridge array {title} bench
 {WRITTEN}
@@ -202,7 +199,7 @@ RCM vcms vcm 1k
 {sig}
 {inputs}
 {chr(10).join(f"CLOAD{n} out{n} 0 1p" for n in range(N))}
-{ic}
+
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 """
 
@@ -356,7 +353,7 @@ VVCMB vcmb_out vcmb 0
 * VPROBE carries the series voltage injection and IPROBE the shunt current injection. Each run turns one
 * of them on, and the control block combines the two runs (Tian's return ratio).
 VPROBE vctl loop_out dc 0 ac {vprobe}
-IPROBE 0 vctl dc 0 ac {iprobe}""", ic=IC_BLOCKS) + f""".control
+IPROBE 0 vctl dc 0 ac {iprobe}""") + f""".control
 {START_AC}
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
@@ -401,7 +398,7 @@ end
 .endc
 .end
 """
-response = head("response", in_phase("VSIG sig vcms dc 0 ac 1", "EVERY CHANNEL FROM ONE SOURCE"), IC) + f""".control
+response = head("response", in_phase("VSIG sig vcms dc 0 ac 1", "EVERY CHANNEL FROM ONE SOURCE")) + f""".control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl {XS} {OUTS}
 {START_AC}
 ac dec 50 1 100k
@@ -442,7 +439,7 @@ echo "array_in_band = $&array_in_band"
 """
 
 victims = " ".join(str(n) for n in range(1, N))
-crosstalk = blocks_head("crosstalk", SHARED + "\nVLOOP_OUT loop_out vctl 0", sig="VSIG sig vcms dc 0 ac 0.01", ic=IC_BLOCKS,
+crosstalk = blocks_head("crosstalk", SHARED + "\nVLOOP_OUT loop_out vctl 0", sig="VSIG sig vcms dc 0 ac 0.01",
     inputs="* CHANNEL 0 AT 200 MVPP OUT, THE OTHERS IDLE\n* 10 mV at the input gives 200 mVpp out at 1 kHz. The run is small-signal, so the ratio holds at any level.\nRSIG0 sig in0 10k\n" + "\n".join(f"RSIG{n} vcms in{n} 10k" for n in range(1, N))) + f""".control
 {START_AC}
 ac dec 50 100 10k

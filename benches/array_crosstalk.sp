@@ -50,27 +50,12 @@ CLOAD12 out12 0 1p
 CLOAD13 out13 0 1p
 CLOAD14 out14 0 1p
 CLOAD15 out15 0 1p
-.ic v(x0)={vdd/2} v(xch0.m)={vdd/2}
-.ic v(x1)={vdd/2} v(xch1.m)={vdd/2}
-.ic v(x2)={vdd/2} v(xch2.m)={vdd/2}
-.ic v(x3)={vdd/2} v(xch3.m)={vdd/2}
-.ic v(x4)={vdd/2} v(xch4.m)={vdd/2}
-.ic v(x5)={vdd/2} v(xch5.m)={vdd/2}
-.ic v(x6)={vdd/2} v(xch6.m)={vdd/2}
-.ic v(x7)={vdd/2} v(xch7.m)={vdd/2}
-.ic v(x8)={vdd/2} v(xch8.m)={vdd/2}
-.ic v(x9)={vdd/2} v(xch9.m)={vdd/2}
-.ic v(x10)={vdd/2} v(xch10.m)={vdd/2}
-.ic v(x11)={vdd/2} v(xch11.m)={vdd/2}
-.ic v(x12)={vdd/2} v(xch12.m)={vdd/2}
-.ic v(x13)={vdd/2} v(xch13.m)={vdd/2}
-.ic v(x14)={vdd/2} v(xch14.m)={vdd/2}
-.ic v(x15)={vdd/2} v(xch15.m)={vdd/2}
+
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 .control
 * OPERATING POINT
-* A 10 ms power-on at a 30 us step from X and M at mid-rail stands in for the single channel's 20 ms at
-* 10 us, which takes two minutes on the array. Each analysis solves its own point again and is checked on it.
+* A 10 ms power-on at a 30 us step stands in for the single channel's 20 ms at 10 us, which takes two
+* minutes on the array. Each analysis solves its own point again and is checked on it.
 optran 0 0 0 30u 10m 0
 ac dec 50 100 10k
 set analysis_plot = $curplot

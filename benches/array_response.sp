@@ -44,28 +44,13 @@ CLOAD14 out14 0 1p
 CLOAD15 out15 0 1p
 
 XDUT vdd 0 ibias vcm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 goanna_array16
-.ic v(xdut.x0)={vdd/2} v(xdut.xch0.m)={vdd/2}
-.ic v(xdut.x1)={vdd/2} v(xdut.xch1.m)={vdd/2}
-.ic v(xdut.x2)={vdd/2} v(xdut.xch2.m)={vdd/2}
-.ic v(xdut.x3)={vdd/2} v(xdut.xch3.m)={vdd/2}
-.ic v(xdut.x4)={vdd/2} v(xdut.xch4.m)={vdd/2}
-.ic v(xdut.x5)={vdd/2} v(xdut.xch5.m)={vdd/2}
-.ic v(xdut.x6)={vdd/2} v(xdut.xch6.m)={vdd/2}
-.ic v(xdut.x7)={vdd/2} v(xdut.xch7.m)={vdd/2}
-.ic v(xdut.x8)={vdd/2} v(xdut.xch8.m)={vdd/2}
-.ic v(xdut.x9)={vdd/2} v(xdut.xch9.m)={vdd/2}
-.ic v(xdut.x10)={vdd/2} v(xdut.xch10.m)={vdd/2}
-.ic v(xdut.x11)={vdd/2} v(xdut.xch11.m)={vdd/2}
-.ic v(xdut.x12)={vdd/2} v(xdut.xch12.m)={vdd/2}
-.ic v(xdut.x13)={vdd/2} v(xdut.xch13.m)={vdd/2}
-.ic v(xdut.x14)={vdd/2} v(xdut.xch14.m)={vdd/2}
-.ic v(xdut.x15)={vdd/2} v(xdut.xch15.m)={vdd/2}
+
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 .control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl xdut.x0 xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.x5 xdut.x6 xdut.x7 xdut.x8 xdut.x9 xdut.x10 xdut.x11 xdut.x12 xdut.x13 xdut.x14 xdut.x15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 * OPERATING POINT
-* A 10 ms power-on at a 30 us step from X and M at mid-rail stands in for the single channel's 20 ms at
-* 10 us, which takes two minutes on the array. Each analysis solves its own point again and is checked on it.
+* A 10 ms power-on at a 30 us step stands in for the single channel's 20 ms at 10 us, which takes two
+* minutes on the array. Each analysis solves its own point again and is checked on it.
 optran 0 0 0 30u 10m 0
 ac dec 50 1 100k
 set analysis_plot = $curplot
