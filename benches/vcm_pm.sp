@@ -1,5 +1,6 @@
 goanna-bridge VCM driver loop bench
 .include cells/vcm_driver.spice
+.include cells/gain_stage.spice
 .param vprobe=1 iprobe=0 itest=0
 
 * SUPPLIES AND BIAS
@@ -34,24 +35,75 @@ XIDB10 idiode ibias 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=
 XIDB11 idiode ibias 0 0 sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * LOAD
-* The sixteen Rg returns end on inverting inputs that their own loops hold at VCM.
+* The load is the sixteen gain stages themselves, not their Rg as resistors to VCM. Each Rg ends on its
+* stage's FB, which that stage holds only below its own crossing (0.3 to 0.6 MHz). Near the driver's
+* crossing the load is much lighter than 5.92 kOhm, which raises the output stage's gain and the loop's
+* crossing. The stages' inputs sit on RET, the buffer's low-impedance output.
 VRET ret 0 {vdd/2}
-RG1 out ret 94.7k
-RG2 out ret 94.7k
-RG3 out ret 94.7k
-RG4 out ret 94.7k
-RG5 out ret 94.7k
-RG6 out ret 94.7k
-RG7 out ret 94.7k
-RG8 out ret 94.7k
-RG9 out ret 94.7k
-RG10 out ret 94.7k
-RG11 out ret 94.7k
-RG12 out ret 94.7k
-RG13 out ret 94.7k
-RG14 out ret 94.7k
-RG15 out ret 94.7k
-RG16 out ret 94.7k
+XG1 vdd 0 ret fb1 fb1 gout1 out ibg1 gain_stage
+IBG1 ibg1 0 100n
+CG1 gout1 0 1p
+CWF1 fb1 0 3f
+XG2 vdd 0 ret fb2 fb2 gout2 out ibg2 gain_stage
+IBG2 ibg2 0 100n
+CG2 gout2 0 1p
+CWF2 fb2 0 3f
+XG3 vdd 0 ret fb3 fb3 gout3 out ibg3 gain_stage
+IBG3 ibg3 0 100n
+CG3 gout3 0 1p
+CWF3 fb3 0 3f
+XG4 vdd 0 ret fb4 fb4 gout4 out ibg4 gain_stage
+IBG4 ibg4 0 100n
+CG4 gout4 0 1p
+CWF4 fb4 0 3f
+XG5 vdd 0 ret fb5 fb5 gout5 out ibg5 gain_stage
+IBG5 ibg5 0 100n
+CG5 gout5 0 1p
+CWF5 fb5 0 3f
+XG6 vdd 0 ret fb6 fb6 gout6 out ibg6 gain_stage
+IBG6 ibg6 0 100n
+CG6 gout6 0 1p
+CWF6 fb6 0 3f
+XG7 vdd 0 ret fb7 fb7 gout7 out ibg7 gain_stage
+IBG7 ibg7 0 100n
+CG7 gout7 0 1p
+CWF7 fb7 0 3f
+XG8 vdd 0 ret fb8 fb8 gout8 out ibg8 gain_stage
+IBG8 ibg8 0 100n
+CG8 gout8 0 1p
+CWF8 fb8 0 3f
+XG9 vdd 0 ret fb9 fb9 gout9 out ibg9 gain_stage
+IBG9 ibg9 0 100n
+CG9 gout9 0 1p
+CWF9 fb9 0 3f
+XG10 vdd 0 ret fb10 fb10 gout10 out ibg10 gain_stage
+IBG10 ibg10 0 100n
+CG10 gout10 0 1p
+CWF10 fb10 0 3f
+XG11 vdd 0 ret fb11 fb11 gout11 out ibg11 gain_stage
+IBG11 ibg11 0 100n
+CG11 gout11 0 1p
+CWF11 fb11 0 3f
+XG12 vdd 0 ret fb12 fb12 gout12 out ibg12 gain_stage
+IBG12 ibg12 0 100n
+CG12 gout12 0 1p
+CWF12 fb12 0 3f
+XG13 vdd 0 ret fb13 fb13 gout13 out ibg13 gain_stage
+IBG13 ibg13 0 100n
+CG13 gout13 0 1p
+CWF13 fb13 0 3f
+XG14 vdd 0 ret fb14 fb14 gout14 out ibg14 gain_stage
+IBG14 ibg14 0 100n
+CG14 gout14 0 1p
+CWF14 fb14 0 3f
+XG15 vdd 0 ret fb15 fb15 gout15 out ibg15 gain_stage
+IBG15 ibg15 0 100n
+CG15 gout15 0 1p
+CWF15 fb15 0 3f
+XG16 vdd 0 ret fb16 fb16 gout16 out ibg16 gain_stage
+IBG16 ibg16 0 100n
+CG16 gout16 0 1p
+CWF16 fb16 0 3f
 IRREF out 0 200n
 CWIRE out 0 250f
 ITEST 0 out dc 0 ac {itest}
