@@ -254,15 +254,15 @@ XON8 OUT GATE_N VSS VSS sg13_lv_nmos w={wout} l={lout} as={wout*0.34u} ad={wout*
 * COMPENSATION
 * GATE_P carries the dominant pole. The capacitor goes to VDD, because a Miller capacitor to OUT
 * would put a right-half-plane zero at gm of the output stage over Cc, near the crossing.
-* XCC is sized for the gain stages as the load, not for their Rg alone. Above the gain stages' own
-* crossing their FB nodes float, and the load rises from 5.92 kOhm to about 9 kOhm with up to 20 deg
-* of lag near 1.5 MHz. The loop must cross where that lag is still small.
-* XRZ puts the zero just under the crossing, where it returns the phase of the mirror, the
+* XCC is sized with the sixteen gain stages as the load. Above their own crossing their FB nodes
+* are no longer held, so the load rises from 5.8 kOhm to 10.6 kOhm near 1 MHz and then lags by up
+* to 20 deg, just where the loop crosses.
+* XRZ puts a zero just under the crossing, where it returns the phase of the mirror, the
 * self-cascode nodes and the load.
 * XCG carries GATE_P's swing onto GATE_N past the floating pair, whose pole near 4 MHz otherwise
 * delays the NMOS half of the output by about 10 deg at the crossing.
-XCC CZ VDD cap_cmim w=45u l=45u    ; 3.0 pF, crossing 1.3 MHz at tt, Zout at 5 kHz grows with it
-XRZ GATE_P CZ VSS rppd w=0.5u l=105u    ; 54 kOhm, zero at 1.0 MHz
-XCG GATE_P GATE_N cap_cmim w=14u l=14u    ; 0.29 pF, more lost margin at fast
+XCC CZ VDD cap_cmim w=45u l=45u    ; 3.0 pF, crossing 1.3 MHz at tt, 2.7 pF left 53 deg at fast
+XRZ GATE_P CZ VSS rppd w=0.5u l=105u    ; 53 kOhm, zero at 1.0 MHz
+XCG GATE_P GATE_N cap_cmim w=14u l=14u    ; 0.29 pF, a larger one loses margin at fast
 
 .ends vcm_amplifier
