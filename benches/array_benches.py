@@ -7,13 +7,10 @@ CHS = " ".join(str(n) for n in range(N))
 INS = " ".join(f"in{n}" for n in range(N))
 OUTS = " ".join(f"out{n}" for n in range(N))
 XS = " ".join(f"xdut.x{n}" for n in range(N))
-START_AC = """* OPERATING POINT
-* A 10 ms power-on at a 30 us step stands in for the single channel's 20 ms at 10 us, which takes two
-* minutes on the array. Each analysis solves its own point again and is checked on it.
-optran 0 0 0 30u 10m 0"""
-START_TRAN = """* OPERATING POINT
-* A 20 ms power-on at a 30 us step. The transient is checked on its first point.
-optran 0 0 0 30u 20m 0"""
+START = """* OPERATING POINT
+* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
+* on the array. Each analysis solves its own operating point from its end and is checked on it.
+optran 0 0 0 10u 10m 0"""
 SHARED = """VDD_BIAS vdd vdd_bias 0
 VDD_LOOP vdd vdd_loop 0
 VDD_VCM vdd vdd_vcm 0
@@ -72,7 +69,7 @@ SAVE = f"save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl {XS}"
 
 bandpass = head("band-pass gain", in_phase("VSIG sig vcms dc 0 sin(0 10m 1k)", "1 KHZ AT 20 MVPP, EVERY CHANNEL IN PHASE")) + f""".control
 {SAVE} {INS} {OUTS}
-{START_TRAN}
+{START}
 tran 10u 10m
 {check("[0]")}
 * GAIN OF EVERY CHANNEL
@@ -98,7 +95,7 @@ end
 
 thd = head("distortion", in_phase("VSIG sig vcms dc 0 ac 1 sin(0 10m 200)", "200 HZ, EVERY CHANNEL IN PHASE")) + f""".control
 {SAVE} {OUTS}
-{START_TRAN}
+{START}
 
 * AMPLITUDE FROM CHANNEL 0'S SMALL-SIGNAL GAIN AT 200 HZ
 ac lin 1 200 200
@@ -155,7 +152,7 @@ end
 
 noise_sources = "* CHANNEL 0 FROM THE SOURCE, THE OTHERS IDLE\nVSIG sig vcms dc 0 ac 1\nRSIG0 sig in0 10k\n" + "\n".join(f"RSIG{n} vcms in{n} 10k" for n in range(1, N))
 noise = head("input-referred noise", noise_sources) + f""".control
-{START_AC}
+{START}
 
 * The 10 Hz grid ends on 5 kHz, and the trailing 1 keeps every device's integrated share in the
 * integrated plot.
@@ -213,7 +210,7 @@ VDD_CH vdd vdd_ch 0
 VVCMB vcmb_out vcmb 0
 VLOOP_OUT loop_out vctl 0""", ib_line="IB vdd ibias_feed 200n") + f""".control
 save vdd vcms vcm vcmb vd vr vctl {" ".join(f"x{n}" for n in range(N))} out0 i(vdd) i(vcms) i(vdd_bias) i(vdd_loop) i(vdd_vcm) i(vdd_ch) i(vib)
-{START_TRAN}
+{START}
 tran 10u 4m
 {check("[0]", "")}
 let p_supply = -v(vdd)*i(vdd)
@@ -354,7 +351,7 @@ VVCMB vcmb_out vcmb 0
 * of them on, and the control block combines the two runs (Tian's return ratio).
 VPROBE vctl loop_out dc 0 ac {vprobe}
 IPROBE 0 vctl dc 0 ac {iprobe}""") + f""".control
-{START_AC}
+{START}
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous
@@ -367,7 +364,7 @@ alterparam vprobe=0
 alterparam iprobe=1
 * A reset restores ngspice's default start, so the start is set again.
 reset
-optran 0 0 0 30u 10m 0
+optran 0 0 0 10u 10m 0
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous
@@ -400,7 +397,7 @@ end
 """
 response = head("response", in_phase("VSIG sig vcms dc 0 ac 1", "EVERY CHANNEL FROM ONE SOURCE")) + f""".control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl {XS} {OUTS}
-{START_AC}
+{START}
 ac dec 50 1 100k
 set analysis_plot = $curplot
 setplot previous
@@ -441,7 +438,7 @@ echo "array_in_band = $&array_in_band"
 victims = " ".join(str(n) for n in range(1, N))
 crosstalk = blocks_head("crosstalk", SHARED + "\nVLOOP_OUT loop_out vctl 0", sig="VSIG sig vcms dc 0 ac 0.01",
     inputs="* CHANNEL 0 AT 200 MVPP OUT, THE OTHERS IDLE\n* 10 mV at the input gives 200 mVpp out at 1 kHz. The run is small-signal, so the ratio holds at any level.\nRSIG0 sig in0 10k\n" + "\n".join(f"RSIG{n} vcms in{n} 10k" for n in range(1, N))) + f""".control
-{START_AC}
+{START}
 ac dec 50 100 10k
 set analysis_plot = $curplot
 setplot previous
@@ -516,7 +513,7 @@ echo "{label}_recovery_ms = $&recovery_ms"
 
 step = head("input step", step_sources) + f""".control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl {XS} {OUTS}
-{START_TRAN}
+{START}
 tran 10u 60m
 {step_measure("one")}
 echo "one_victim_move_mv = $&victim_move_mv"
@@ -524,7 +521,7 @@ echo "one_victim_move_mv = $&victim_move_mv"
 * ALL SIXTEEN IN PHASE
 alterparam others=1
 reset
-optran 0 0 0 30u 20m 0
+optran 0 0 0 10u 10m 0
 tran 10u 60m
 {step_measure("all")}
 .endc

@@ -58,9 +58,9 @@ CLOAD15 out15 0 1p
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 .control
 * OPERATING POINT
-* A 10 ms power-on at a 30 us step stands in for the single channel's 20 ms at 10 us, which takes two
-* minutes on the array. Each analysis solves its own point again and is checked on it.
-optran 0 0 0 30u 10m 0
+* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
+* on the array. Each analysis solves its own operating point from its end and is checked on it.
+optran 0 0 0 10u 10m 0
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous
@@ -94,7 +94,7 @@ alterparam vprobe=0
 alterparam iprobe=1
 * A reset restores ngspice's default start, so the start is set again.
 reset
-optran 0 0 0 30u 10m 0
+optran 0 0 0 10u 10m 0
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous

@@ -48,9 +48,9 @@ XDUT vdd 0 ibias vcm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 .control
 * OPERATING POINT
-* A 10 ms power-on at a 30 us step stands in for the single channel's 20 ms at 10 us, which takes two
-* minutes on the array. Each analysis solves its own point again and is checked on it.
-optran 0 0 0 30u 10m 0
+* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
+* on the array. Each analysis solves its own operating point from its end and is checked on it.
+optran 0 0 0 10u 10m 0
 
 * The 10 Hz grid ends on 5 kHz, and the trailing 1 keeps every device's integrated share in the
 * integrated plot.

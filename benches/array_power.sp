@@ -56,8 +56,9 @@ CLOAD15 out15 0 1p
 .control
 save vdd vcms vcm vcmb vd vr vctl x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 out0 i(vdd) i(vcms) i(vdd_bias) i(vdd_loop) i(vdd_vcm) i(vdd_ch) i(vib)
 * OPERATING POINT
-* A 20 ms power-on at a 30 us step. The transient is checked on its first point.
-optran 0 0 0 30u 20m 0
+* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
+* on the array. Each analysis solves its own operating point from its end and is checked on it.
+optran 0 0 0 10u 10m 0
 tran 10u 4m
 * The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
 * output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.

@@ -236,3 +236,63 @@ configurations against what the runs show. Each finding held.
      - A 10 Hz grid that ends on 5 kHz, and the trapezoid of the input-referred density as ``in_uvrms``.
        ``doc/notes/noise-band-integration.md``.
      - noise at tt, slow and fast in the whole sign-off run at commit 1df4ea7 (17.83 uV at fast)
+
+A review of the array plan worked the sixteen-channel cases by hand, and building the array added one more.
+Each finding held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - Each gain stage returns Rg (94.7 kOhm) to VCM. Through the bench's 1 kOhm VCM source one channel moves
+       every other output by Z/Rg (about 40 dB of isolation), and sixteen channels in phase lose about 1.4 dB
+       of gain.
+     - blocks gain and gain_typ
+     - vcm_driver buffers the VCM pin onto VCMB, which carries every internal use of VCM. The pin feeds only
+       the driver's gate.
+     - crosstalk.isolation_db (at least 60 dB, the project's own row) and bandpass.gain_db of every channel
+       driven in phase, in the whole run of ``signoff/array16.toml``; the planted fault rg_on_vcm_pin, which
+       gain_typ catches
+   * - 26
+     - The driver's noise reaches every input through Rg at 0.9 of its own, so a 3 uA class-A driver would put
+       the array's noise at fast over 18 uV.
+     - blocks noise
+     - An NMOS input pair on 3.7 uA of tail and a class-AB output, at most 6 uA in all.
+     - noise.in_uvrms of channel 0 at 50 C with ``noise_driver_uvrms`` printed, power.driver_ua, and
+       vcm_pm.noise_uvrms (``doc/notes/vcm-driver.md``)
+   * - 27
+     - A 300 mV step at one input pulls about 3 uA through its Rg until the output clips, and a class-A driver
+       would let VCMB dip by millivolts, which every other gain stage amplifies.
+     - degrades recovery
+     - Class-AB output stage.
+     - ``make steps``: one channel, then all sixteen, against the single channel at tt, slow and fast
+       (``doc/notes/array-steps.md``)
+   * - 28
+     - A mismatch figure that is the share of channels inside the window, held at a mean of 0.95, would pass
+       with most arrays bad, while the specification counts runs.
+     - hides a yield loss
+     - ``array_in_band`` is 1 only when all sixteen channels lie inside 60 to 160 Hz.
+     - hp_mismatch over 40 samples at slow in CI, and 40 arrays on other draws in ``doc/crossings.md``
+       (``make mismatch``)
+   * - 29
+     - The array's benches run as the single channel's would take more than 24 minutes of 8 cores, and one THD
+       run would pass signoff's 30 minute limit.
+     - blocks CI
+     - Shorter power-ons at a 30 us step and 10 us transient steps, each checked against the single
+       channel's settings.
+     - ``doc/notes/array-simulation-cost.md``; the time that ``.ci/run`` prints for each configuration
+   * - 30
+     - The driver's loop bench first loaded it with sixteen resistors to an ideal source. Above the gain
+       stages' own crossing their inverting inputs are no longer held, the load lightens, and the driver's
+       margin with the real load was 30 to 34 deg against 56 to 64 deg on the resistors. The array's power-on
+       rang and took many times longer.
+     - hides an instability
+     - vcm_pm loads the driver with the sixteen gain stages themselves, and the compensation was sized for that
+       load (3.0 pF through 53 kOhm).
+     - vcm_pm.pm_deg at tt, slow and fast in the whole run of ``signoff/array16.toml``

@@ -24,10 +24,10 @@ The power-on dominates every AC bench. Run alone it took 129 s of the response b
 
 ## Changes
 
-- **Power-on.** Every bench powers on at a 30 us step, for 10 ms before an AC or noise analysis and for
-  20 ms before a transient. On the array at slow the response bench read f_low 72.1376 Hz against
-  72.1423 Hz from the full power-on, and on sample 18 at slow 76.1538 Hz against 76.1428 Hz. Each
-  analysis then solves its own operating point from the power-on's end and is checked on it.
+- **Power-on.** Every bench powers on for 10 ms at a 20 us step (`optran 0 0 0 20u 10m 0`). Each
+  analysis then solves its own operating point by Newton from the power-on's end and is checked on it, so
+  the power-on only has to end close enough for Newton. With the final vcm_driver, slow sample 1 read f_low
+  70.8826 Hz against 70.8999 Hz from the full power-on (78 s against 146 s).
 - **Transient steps.** On the single channel at slow a 10 us step read THD 0.17235 % against 0.17229 % at
   1 us, the start-up error 0.0586 mV against 0.0588 mV, and the band-pass gain 19.9117 dB against
   19.9115 dB at 2 us. A 20 us step moved THD by 2 %, so the array benches use 10 us.
@@ -45,6 +45,13 @@ The power-on dominates every AC bench. Run alone it took 129 s of the response b
   from its settled value (5 ms at 10 us read 71.85 Hz at slow).
 - A `.ic` on every node of the single channel, taken from a settled run, made the loop drift during a
   short power-on (14 to 32 mV from balance after 1 ms).
+- A 30 us step, with the ideal follower in place of the driver, read f_low within 0.01 % and converged
+  on sample 18 and at fast. With the final driver (3.0 pF of compensation) it stalled in the power-on
+  on six of the first eighteen runs of a whole configuration run (fast, and slow samples 1, 2, 8, 9 and 13),
+  each still in the transient operating point after 400 s when the run was stopped.
+- The driver's first compensation had 30 to 34 deg of margin with the gain stages as its load. With it, one
+  response run with the full power-on took about 15 minutes and a crosstalk run failed with "timestep too
+  small" after 766 s, as the driver rang through the power-on (`doc/notes/vcm-driver.md`).
 - A 1 ms supply ramp in the power-on (the last argument of `optran`) made it slower, not faster.
 - `.nodeset` starts were not tried on the array, since a Newton start must converge on 80 draws at slow
   before it is accepted, and the power-on above already fits the budget.
