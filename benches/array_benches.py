@@ -17,19 +17,27 @@ VDD_VCM vdd vdd_vcm 0
 VDD_CH vdd vdd_ch 0
 VVCMB vcmb_out vcmb 0"""
 
-def head(title, sources):
+def preamble(title, include, ib_line="IB vdd ibias 200n"):
     return f"""goanna-bridge array {title} bench
 {WRITTEN}
-.include cells/goanna_array16.spice
+.include {include}
 
 * SUPPLIES AND BIAS
 VDD vdd 0 {{vdd}}
 VCMS vcms 0 {{vdd/2}}
 RCM vcms vcm 1k
-IB vdd ibias 200n
+{ib_line}
+"""
 
+
+def loads():
+    return "\n".join(f"CLOAD{n} out{n} 0 1p" for n in range(N))
+
+
+def head(title, sources):
+    return preamble(title, "cells/goanna_array16.spice") + f"""
 {sources}
-{chr(10).join(f"CLOAD{n} out{n} 0 1p" for n in range(N))}
+{loads()}
 
 XDUT vdd 0 ibias vcm {INS} {OUTS} goanna_array16
 
@@ -64,6 +72,16 @@ echo "loop_error_mv = $&loop_error_mv"
 echo "x_offset_mv = $&x_offset_mv"
 echo "driver_offset_mv = $&driver_offset_mv"
 """
+
+def ac_checked(sweep, prefix="xdut."):
+    """An AC run after the power-on, checked on the operating point that it used."""
+    return f"""{START}
+{sweep}
+set analysis_plot = $curplot
+setplot previous
+{check("", prefix)}
+setplot $analysis_plot"""
+
 
 SAVE = f"save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl {XS}"
 
@@ -181,21 +199,12 @@ echo "in_uvrms = $&in_uvrms"
 
 def blocks_head(title, extra_supplies, ib_line="IB vdd ibias 200n", sig="VSIG sig vcms dc 0", inputs=None):
     inputs = inputs or "\n".join(f"RSIG{n} sig in{n} 10k" for n in range(N))
-    return f"""goanna-bridge array {title} bench
-{WRITTEN}
-.include benches/array16_blocks.spice
-
-* SUPPLIES AND BIAS
-VDD vdd 0 {{vdd}}
-VCMS vcms 0 {{vdd/2}}
-RCM vcms vcm 1k
-{ib_line}
-{extra_supplies}
+    return preamble(title, "benches/array16_blocks.spice", ib_line) + f"""{extra_supplies}
 
 * INPUTS AND LOADS
 {sig}
 {inputs}
-{chr(10).join(f"CLOAD{n} out{n} 0 1p" for n in range(N))}
+{loads()}
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
 """
@@ -286,7 +295,7 @@ VLOOP_OUT loop_out vctl 0
 * IDLE INPUTS AND LOADS
 VSIG sig vcms dc 0
 {chr(10).join(f"RSIG{n} sig in{n} 10k" for n in range(N))}
-{chr(10).join(f"CLOAD{n} out{n} 0 1p" for n in range(N))}
+{loads()}
 
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5
 .control
@@ -351,12 +360,7 @@ VVCMB vcmb_out vcmb 0
 * of them on, and the control block combines the two runs (Tian's return ratio).
 VPROBE vctl loop_out dc 0 ac {vprobe}
 IPROBE 0 vctl dc 0 ac {iprobe}""") + f""".control
-{START}
-ac dec 50 0.1 10meg
-set analysis_plot = $curplot
-setplot previous
-{check("", "")}
-setplot $analysis_plot
+{ac_checked("ac dec 50 0.1 10meg", "")}
 let series_node = v(vctl)
 set first_run = $curplot
 
@@ -397,12 +401,7 @@ end
 """
 response = head("response", in_phase("VSIG sig vcms dc 0 ac 1", "EVERY CHANNEL FROM ONE SOURCE")) + f""".control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl {XS} {OUTS}
-{START}
-ac dec 50 1 100k
-set analysis_plot = $curplot
-setplot previous
-{check()}
-setplot $analysis_plot
+{ac_checked("ac dec 50 1 100k")}
 
 * CORNERS OF EVERY CHANNEL
 let channels_in_band = 0
@@ -438,12 +437,7 @@ echo "array_in_band = $&array_in_band"
 victims = " ".join(str(n) for n in range(1, N))
 crosstalk = blocks_head("crosstalk", SHARED + "\nVLOOP_OUT loop_out vctl 0", sig="VSIG sig vcms dc 0 ac 0.01",
     inputs="* CHANNEL 0 AT 200 MVPP OUT, THE OTHERS IDLE\n* 10 mV at the input gives 200 mVpp out at 1 kHz. The run is small-signal, so the ratio holds at any level.\nRSIG0 sig in0 10k\n" + "\n".join(f"RSIG{n} vcms in{n} 10k" for n in range(1, N))) + f""".control
-{START}
-ac dec 50 100 10k
-set analysis_plot = $curplot
-setplot previous
-{check("", "")}
-setplot $analysis_plot
+{ac_checked("ac dec 50 100 10k", "")}
 
 * WORST VICTIM AND THE DRIVER'S OUTPUT IMPEDANCE
 * The driver's output current passes VVCMB, so VCMB over that current is the impedance that every Rg

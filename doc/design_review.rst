@@ -257,8 +257,8 @@ Each finding held.
      - vcm_driver buffers the VCM pin onto VCMB, which carries every internal use of VCM. The pin feeds only
        the driver's gate.
      - crosstalk.isolation_db (at least 60 dB, the project's own row) and bandpass.gain_db of every channel
-       driven in phase, in the whole run of ``signoff/array16.toml``; the planted fault rg_on_vcm_pin, which
-       gain_typ catches
+       driven in phase, in the whole run of ``signoff/array16.toml`` at commit ce2533d; the planted fault
+       buffer_on_wrong_x, which the isolation row catches
    * - 26
      - The driver's noise reaches every input through Rg at 0.9 of its own, so a 3 uA class-A driver would put
        the array's noise at fast over 18 uV.
@@ -295,4 +295,14 @@ Each finding held.
      - hides an instability
      - vcm_pm loads the driver with the sixteen gain stages themselves, and the compensation was sized for that
        load (3.0 pF through 53 kOhm).
-     - vcm_pm.pm_deg at tt, slow and fast in the whole run of ``signoff/array16.toml``
+     - vcm_pm.pm_deg at tt, slow and fast in the whole run of ``signoff/array16.toml`` at commit ce2533d
+   * - 31
+     - The planted fault first chosen for the array returned every Rg to the VCM pin. It leaves the driver with
+       no load but Rref, and there the driver's margin is -1.8 deg at tt (vcm_pm with the gain stages taken
+       out), so the faulted band-pass run stalled in its power-on for more than ten minutes instead of failing
+       gain_typ.
+     - does not block a row, because the sixteen Rg are always on VCMB in the array; it stands in
+       ``signoff/pending``
+     - The planted fault is channel 1's buffer on X0, which the crosstalk bench catches in one short run. The
+       driver's stability without its load is open.
+     - ``signoff sim`` of the vcm_pm bench without its gain stages at tt; ``doc/notes/vcm-driver.md``

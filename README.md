@@ -40,7 +40,9 @@ corners, which removed most of the transistor corner's share of the f_low spread
 | loop_ota | `cells/loop_ota.spice` | VDD VSS INP INN OUT IB |
 | buffer | `cells/buffer.spice` | VDD VSS IN INN OUT IB |
 | gain_stage | `cells/gain_stage.spice` | VDD VSS IN INN FB OUT VCM IB |
+| vcm_driver | `cells/vcm_driver.spice` | VDD VSS IN OUT IB |
 | top level | `cells/goanna_bridge.spice` | VDD VSS IBIAS VCM IN OUT |
+| array top level | `cells/goanna_array16.spice`, written by `cells/array16.py` | VDD VSS IBIAS VCM IN0 to IN15 OUT0 to OUT15 |
 
 hp_core is one hp_bias (Ib diode, Rref and its copy, replica with its sink and follower, loop_ota's bias copy)
 and one hp_channel (balanced pair, pair follower and sink with its low-pass from VCTL, C_hp, the buffer's and gain
@@ -140,6 +142,121 @@ the datasheet is `doc/datasheet.md`.
   slow and 11249 Hz at ss with bcs passives at 50 C (`doc/crossings.md`).
 - R_eq is about 95 MOhm at tt instead of 80 MOhm, because f_low is placed at 80 Hz at tt for the noise row.
 
+## Sixteen-channel array
+
+goanna_array16 is a second top level beside the single channel. One hp_bias, one loop_ota and one VCM driver
+serve sixteen channels, each an hp_channel, a buffer and a gain stage. The single channel's hp_core is the same
+hp_bias plus one hp_channel, so both products share one netlist.
+
+```
+ IBIAS ─► hp_bias ── VD, VR ─► loop_ota* ─► VCTL ──┬──────────────┬── ... 16
+ VCM ───► vcm_driver ─► VCMB (every channel's VCM) │              │
+                                           hp_channel 0 ... hp_channel 15
+ IN0 ──10k──► C_hp ─► X0 ─► buffer ─► gain_stage ─► OUT0 (1 pF)   ... IN15, OUT15
+ * drawn and extracted; the rest are schematics with estimated wire loads
+```
+
+| Port | Use |
+|---|---|
+| VDD, VSS | 1.08 to 1.32 V supply |
+| IBIAS | 200 nA bench current into the Ib diode, shared by every bias copy and the driver |
+| VCM | mid-rail reference, which feeds only the driver's gate |
+| IN0 to IN15 | inputs, each through its own 10 kOhm source |
+| OUT0 to OUT15 | outputs, each into 1 pF |
+
+`cells/array16.py` writes `cells/goanna_array16.spice`, and `benches/array16_blocks.spice` with the same blocks
+on their own supply nets for the power, loop, start-up and crosstalk benches. The shared nets carry estimated
+wire loads of 200 fF (VCTL, IBIAS) and 250 fF (VCMB).
+
+### VCM driver
+
+Each gain stage returns its Rg (94.7 kOhm) to VCM. Through the bench's 1 kOhm VCM source one channel would move
+every other output by about -40 dB, and sixteen channels in phase would lose about 1.4 dB of gain. vcm_driver
+(`cells/vcm_driver.spice`) is a follower from the VCM pin onto VCMB, which carries every internal use of VCM. It
+has a self-cascoded NMOS input pair on 3.7 uA of tail, a degenerated PMOS mirror, and a class-AB output through a
+floating control pair, compensated by 3.0 pF through 53 kOhm at the first stage's output. Every current is a copy
+of IB through the hp_bias unit. The loop bench (`benches/vcm_pm.sp`) loads it with the sixteen gain stages
+themselves, because above the gain stages' own crossing their inverting inputs are no longer held and sixteen
+resistors to a fixed node overstate the load. Its design and failed attempts are in `doc/notes/vcm-driver.md`.
+
+| vcm_pm figure | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| phase margin (deg) | at least 50 (row) | 60.6 | 60.1 | 58.4 |
+| crossing (MHz) | | 1.33 | 1.53 | 1.16 |
+| output impedance at 100 Hz, 1 kHz, 5 kHz (Ohm) | at most 30 | 11.6, 13.6, 37.5 | 14.6, 16.6, 42.8 | 13.8, 15.3, 36.3 |
+| noise at VCMB, 100 Hz to 5 kHz (uVrms) | at most 1.5 | 1.91 | 1.86 | 1.93 |
+| supply current (uA) | at most 6 at tt | 5.92 | 5.20 | 6.43 |
+| output offset (mV) | | 0.05 | 0.15 | 0.11 |
+
+These are from the vcm_pm bench of the same whole run as the results below. The output impedance at 5 kHz and
+the noise miss the plan's budgets at every corner. At 5 kHz the impedance is set by the compensation capacitor
+over the two stages' gm, and the capacitor that keeps the margin with the gain stages as load leaves 36 to 43 Ohm.
+The noise of the pair, its gate noise and the load resistors add up to 1.49 uV at 3.7 uA of tail before any
+flicker. Both stand in `signoff/pending` as the project's own items.
+
+### Benches
+
+Every array bench drives all sixteen inputs through their own 10 kOhm and loads every output with 1 pF. The
+decks are written by `benches/array_benches.py`. Response, band-pass, THD and start-up print one figure a channel
+under one name, so every channel is held to the row. `array_in_band` is 1 only when all sixteen channels lie
+inside 60 to 160 Hz. Band-pass and THD drive all sixteen channels in phase, which is the worst case for VCMB and
+VCTL. The noise bench reads channel 0 at 50 C, and `benches/noise_top.py` prints the driver's share. The power
+bench divides everything drawn from VDD and the VCM source by sixteen and prints the driver's, the bias's and
+the loop amplifier's currents.
+
+The crosstalk bench drives channel 0 to 200 mVpp out with the other inputs idle and prints the worst victim's
+isolation (`isolation_db`) and the driver's output impedance (`zout_ohm`) at 200 Hz, 1 kHz and 5 kHz. It is an
+AC run, so the ratio does not depend on the level. Isolation is held at 60 dB by a row of the project's own in
+`signoff/array16.toml`.
+
+Every array bench powers on for 10 ms at a 10 us step before its analysis, and each analysis is checked on its
+own operating point as in the single channel. The steps were set from one timed run of each bench
+(`doc/notes/array-simulation-cost.md`).
+
+### Results
+
+The figures are from the whole `signoff run signoff/array16.toml` at commit ce2533d (2026-12-25), which ended
+SIGNOFF PASS with the planted fault caught. Each cell is the worst of the sixteen channels, and at nominal the
+channels agree to the printed digits. hp_bias, hp_channel, vcm_driver, the buffer and the gain stage are
+schematics with estimated wire loads, loop_ota is extracted from its layout, and signoff labels the mix "met on
+the schematic". Noise is taken at 50 C on each process corner.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| hp_corner (Hz) | 60 to 160 | 80.8 | 72.0 | 94.9 | met |
+| hp_mismatch (share of 40 arrays with every channel in 60 to 160 Hz) | at least 0.95 | | 1.0 | | met |
+| hf_corner (Hz) | 5000 to 12000 | 7532 | 5327 | 11180 | met |
+| gain_typ (dB), all channels in phase | 19.8 to 20.2 | 20.03 | | | met |
+| gain (dB), all channels in phase | 19.5 to 20.5 | 20.03 | 19.97 | 20.01 | met |
+| thd (%), all channels in phase | at most 1 | 0.174 | 0.178 | 0.206 | met |
+| noise (uVrms, 50 C), channel 0 | at most 18 | 16.00 | 14.64 | 17.94 | met |
+| power (uW per channel) | at most 7 | 6.47 | | | met |
+| startup (mV) | at most 2 | 0.027 | 0.058 | 0.009 | met |
+| loop_pm (deg), sixteen channels on VCTL | at least 50 | 67.7 | 63.4 | 70.0 | met |
+| vcm_pm (deg), sixteen gain stages as load | at least 50 | 60.6 | 60.1 | 58.4 | met |
+| isolation (dB) at 200 Hz, 1 kHz, 5 kHz, own row | at least 60 | 79.5, 77.5, 68.8 | 79.9, 78.3, 70.2 | 75.6, 73.9, 66.4 | met |
+| hp_corner_stretch (Hz), stretch | 80 to 125 | 80.8 | 72.0 | 94.9 | missed at slow |
+| hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 63.3 lowest | | missed at slow (143 of 640 channels) |
+
+The plan's 70 dB of isolation (30 Ohm) is reached at 200 Hz and 1 kHz at every corner, and at 5 kHz only at slow.
+The driver's output impedance there is 38.2, 43.2 and 36.4 Ohm (`zout_ohm` of the crosstalk bench).
+
+At fast the noise splits into core 16.57, buffer 4.17, gain stage 4.61, driver 1.74, loop 0.22 and the other
+fifteen channels 0.02 uVrms (`benches/noise_top.py`). The driver's share is 1.78 uV at tt and 2.00 uV at slow.
+The row holds at fast by 0.3 %.
+
+At tt the power bench reads 5.000 uA for each channel from VDD, 5.946 uA for the driver, 0.016 uA for hp_bias's
+followers, 0.050 uA for loop_ota and the 0.2 uA bench current, so the array draws 103.5 uW and 6.47 uW a channel.
+The VCM pin carries only the driver's gate current. The Rref copy's 200 nA now comes from the driver.
+
+### Steps
+
+@@STEPS@@
+
+### Mismatch
+
+@@MISMATCH@@
+
 ## Model
 
 The model in `model/` predicts f_low from block runs at the corner, and the model bench (`model/bench.py`, the
@@ -181,6 +298,7 @@ write their layouts at test time (`tests/cases/rule_layouts.py`).
 | the pair's well strapped to VCM in the drawing (`tests/faults/pair_well_vcm.patch`) | hp_core.toml | lvs |
 | the buffer's Miller capacitor with one plate of four (`tests/faults/buffer_miller_one_plate.patch`) | goanna.toml | buffer_pm |
 | the model's replica taken as two units instead of four (`tests/faults/model_replica_two_units.patch`) | goanna.toml | model_agreement |
+| channel 1's buffer wired to X0 in the array's top level (`tests/faults/buffer_on_wrong_x.patch`) | array16.toml | isolation |
 
 ## Operating points
 
@@ -205,7 +323,11 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
 - The model lies within 0.81 % of the transistors at every corner and crossing but tt_bcs_cold, where it
   reads 4.2 % high. There the buffer moves 1.042 times X in the whole circuit against 1.0005 times with X
   driven, and the path is not traced (`doc/notes/model-buffer-gain-cold.md`).
-- The noise row at fast reads 17.83 uV against 18 uV, 1 % margin.
+- The noise row at fast reads 17.83 uV against 18 uV, 1 % margin, and 17.94 uV on channel 0 of the array.
+- The VCM driver misses the plan's noise (1.5 uV) and 5 kHz output impedance (30 Ohm) budgets, and has no
+  margin without its sixteen Rg returns (`signoff/pending`, `doc/notes/vcm-driver.md`).
+- The array configuration takes @@ARRAY_TIME@@ of 8 cores against its 12 minute budget
+  (`doc/notes/array-simulation-cost.md`).
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
   the tail node (`doc/notes/buffer-isolbox-convergence.md`).
 
@@ -216,7 +338,8 @@ The machine needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit unde
 means signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`. Every Python
 step runs in a virtual environment that make builds under `build/venv`, because a system Python may refuse pip.
 
-Main job, the whole circuit at typical with every bench printing its figures:
+Main job, the whole circuit at typical with every bench printing its figures, in one `signoff sim` call on
+eight cores with no mismatch samples (@@TYPICAL_TIME@@):
 
     make typical
 
@@ -225,6 +348,8 @@ configuration in `signoff/`:
 
     make check
 
+`make array` runs the array's benches at typical in one `signoff sim` call, and `make steps` runs the 300 mV
+step bench on the single channel and on the array at tt, slow and fast (`doc/notes/array-steps.md`).
 `make sim BENCH=thd CORNER=slow` runs one bench at one corner (`BENCH=model` the model bench), `make crossings`
 runs each block's shortest bench and the model at the crossings and rewrites `doc/crossings.md`, `make datasheet`
 writes the datasheet's curves into `doc/` (about 50 minutes, of which the THD curve takes 35), and `make tables`

@@ -8,26 +8,32 @@ The array's benches first ran the way the single channel's do: a 20 ms power-on 
 designed. The machine ran nine simulations on eight cores during these runs, so the times are upper
 bounds.
 
-| Bench | As the single channel runs it (s) | After the changes below (s) |
+| Bench | As the single channel runs it (s) | Final, eight runs at once (s) |
 |---|---|---|
-| response | 127 | 54 |
-| bandpass | 343 | 115 |
-| thd | about 1850 (5 ms of the 25 ms transient took 345 s) | 231 |
-| noise | 142 | 71 |
-| power | 122 | 80 |
-| startup | 1197 | 168 |
-| loop_pm | 244 | 107 |
-| crosstalk | | 49 |
+| response | 127 | 106 (120 for each of the 40 samples) |
+| bandpass | 343 | 190 |
+| thd | about 1850 (5 ms of the 25 ms transient took 345 s) | 348 |
+| noise | 142 | 116 |
+| power | 122 | 125 |
+| startup | 1197 | 212 |
+| loop_pm | 244 | 202 |
+| vcm_pm | | 211 |
+| crosstalk | | 89 |
+
+The final column is from the whole `signoff run signoff/array16.toml -j 8` at commit ce2533d, with the final
+vcm_driver, in which each run shared the machine with seven others. Its spec check took 1241 s, so the array
+configuration takes about 24 minutes of 8 cores with its fault and extraction, twice its 12 minute budget. The
+40 mismatch samples take 4800 s of the 9350 core-seconds that its runs add up to.
 
 The power-on dominates every AC bench. Run alone it took 129 s of the response bench's 127 s, so the
 251-point AC sweep costs a few seconds.
 
 ## Changes
 
-- **Power-on.** Every bench powers on for 10 ms at a 20 us step (`optran 0 0 0 20u 10m 0`). Each
-  analysis then solves its own operating point by Newton from the power-on's end and is checked on it, so
-  the power-on only has to end close enough for Newton. With the final vcm_driver, slow sample 1 read f_low
-  70.8826 Hz against 70.8999 Hz from the full power-on (78 s against 146 s).
+- **Power-on.** Every bench powers on for 10 ms at a 10 us step (`optran 0 0 0 10u 10m 0`), against the
+  single channel's 20 ms. The analysis takes the power-on's end as its operating point, so the length sets
+  how far X has settled. With the final vcm_driver at slow the response bench read f_low 71.9903 Hz, and on
+  slow sample 1 the full 20 ms read 70.8999 Hz.
 - **Transient steps.** On the single channel at slow a 10 us step read THD 0.17235 % against 0.17229 % at
   1 us, the start-up error 0.0586 mV against 0.0588 mV, and the band-pass gain 19.9117 dB against
   19.9115 dB at 2 us. A 20 us step moved THD by 2 %, so the array benches use 10 us.
@@ -48,10 +54,15 @@ The power-on dominates every AC bench. Run alone it took 129 s of the response b
 - A 30 us step, with the ideal follower in place of the driver, read f_low within 0.01 % and converged
   on sample 18 and at fast. With the final driver (3.0 pF of compensation) it stalled in the power-on
   on six of the first eighteen runs of a whole configuration run (fast, and slow samples 1, 2, 8, 9 and 13),
-  each still in the transient operating point after 400 s when the run was stopped.
+  each still in the transient operating point after 400 s when the run was stopped. 20 us stalled at slow
+  and fast nominal and on slow sample 4, and 15 us at slow and fast. 10 us converged on every run.
+- A 5 ms power-on at 10 us read f_low 0.35 to 0.4 % low (71.74 Hz at slow, 70.64 Hz on sample 1), with or
+  without X and M started at mid-rail, and saved only a tenth of the time. The first milliseconds, while
+  every node moves, cost most of the power-on.
 - The driver's first compensation had 30 to 34 deg of margin with the gain stages as its load. With it, one
   response run with the full power-on took about 15 minutes and a crosstalk run failed with "timestep too
   small" after 766 s, as the driver rang through the power-on (`doc/notes/vcm-driver.md`).
 - A 1 ms supply ramp in the power-on (the last argument of `optran`) made it slower, not faster.
-- `.nodeset` starts were not tried on the array, since a Newton start must converge on 80 draws at slow
-  before it is accepted, and the power-on above already fits the budget.
+- `.nodeset` starts were not tried on the array. A Newton start must converge on 40 CI draws and 40 other
+  draws at slow before it is accepted, and that validation did not fit the time left. It is the lever that
+  remains for the budget.

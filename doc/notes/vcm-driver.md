@@ -188,3 +188,12 @@ These were found on the first cut.
   more than 5 uA at full gate drive, and the floating pair keeps the opposite device on.
 - The array's power-on transient has not been rerun with this compensation.
 - The cell holds no wire capacitance, so these figures will move once the layout exists.
+
+## Light load
+
+The margin depends on the load, because the output stage's gain rises as the load lightens. With the sixteen
+gain stages taken out of the vcm_pm bench, leaving Rref, the driver crossed at 2.6 MHz with -1.8 deg of margin
+at tt (`signoff sim` of that scratch copy of the bench, `--corner tt`). The array always carries its sixteen Rg
+returns, so no row depends on it, but a wiring fault that moved them to the VCM pin left the driver ringing
+through the power-on, and that band-pass run stalled. A driver that holds its margin from no load to full load
+needs its output pole fixed inside the cell, which is open.
