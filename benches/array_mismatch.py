@@ -1,10 +1,9 @@
-import csv
 import datetime
 import re
 import statistics
 import subprocess
 import sys
-from collections import defaultdict
+from pathlib import Path
 
 CONFIG = "signoff/array16.toml"
 REPORT = "doc/crossings.md"
@@ -13,7 +12,8 @@ CORNER = "slow"
 SAMPLES = 40
 SEED = 4040  # apart from the draws that CI uses
 HEADING = f"## {SAMPLES} arrays at slow"
-SAMPLE = re.compile(rf"^{CORNER} sample (\d+)$")
+FIGURE = re.compile(r"^f_low_hz = (\S+)$", re.M)
+IN_BAND = re.compile(r"^array_in_band = (\S+)$", re.M)
 
 
 def run_stamp():
@@ -23,23 +23,21 @@ def run_stamp():
     return f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell or bench changes" if dirty else "")
 
 
-def sample_rows(path):
-    """f_low of every channel and the in-band flag, by sample, from signoff sim's values table."""
-    f_low, in_band = defaultdict(list), {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            match = SAMPLE.match(row["where"])
-            if not match:
-                continue
-            sample = int(match.group(1))
-            if row["row"] == "hp_mismatch_stretch":
-                f_low[sample].append(float(row["value"]))
-            elif row["row"] == "hp_mismatch":
-                in_band[sample] = float(row["value"])
+def sample_rows(folder):
+    """f_low of every channel and the in-band flag, by sample, from each sample's own run log."""
+    f_low, in_band = {}, {}
+    for run in sorted(Path(folder).glob(f"{CORNER}_sample_*")):
+        sample = run.name.rsplit("_", 1)[1]
+        text = (run / "run.log").read_text(errors="replace") if (run / "run.log").exists() else ""
+        values = [float(value) for value in FIGURE.findall(text)]
+        flag = IN_BAND.search(text)
+        if flag and len(values) == 16:
+            f_low[sample] = values
+            in_band[sample] = float(flag.group(1))
     return f_low, in_band
 
 
-def section(f_low, in_band, failed):
+def section(f_low, in_band, failed, stamp):
     good = sum(1 for flag in in_band.values() if flag == 1)
     values = [value for sample in f_low.values() for value in sample]
     spreads = [max(sample) - min(sample) for sample in f_low.values() if len(sample) == 16]
@@ -47,7 +45,7 @@ def section(f_low, in_band, failed):
         "",
         HEADING,
         "",
-        f"Run on {run_stamp()}: `signoff sim {CONFIG} response --corner {CORNER} --samples {SAMPLES} "
+        f"Run on {stamp}: `signoff sim {CONFIG} response --corner {CORNER} --samples {SAMPLES} "
         f"--seed {SEED}`, apart from the draws that CI uses. An array is good when all sixteen channels lie inside "
         "60 to 160 Hz.",
         "",
@@ -69,16 +67,20 @@ def section(f_low, in_band, failed):
     return lines
 
 
-def main():
-    command = ["signoff", "sim", CONFIG, "response", "--corner", CORNER, "--samples", str(SAMPLES),
-               "--seed", str(SEED), "-j", "8", "--out", OUT]
-    run = subprocess.run(command, capture_output=True, text=True)
-    print(run.stdout)
-    f_low, in_band = sample_rows(f"{OUT}/spec/values.csv")
+def main(keep_runs=False):
+    """keep_runs writes the section from the runs already in OUT, stamped as they were."""
+    if not keep_runs:
+        stamp = run_stamp()
+        command = ["signoff", "sim", CONFIG, "response", "--corner", CORNER, "--samples", str(SAMPLES),
+                   "--seed", str(SEED), "-j", "8", "--out", OUT]
+        run = subprocess.run(command, capture_output=True, text=True)
+        print(run.stdout)
+        Path(OUT, "stamp.txt").write_text(stamp)
+    f_low, in_band = sample_rows(f"{OUT}/spec/response")
     if not in_band:
         sys.exit("array mismatch: no sample gave a figure")
 
-    lines = section(f_low, in_band, SAMPLES - len(in_band))
+    lines = section(f_low, in_band, SAMPLES - len(in_band), Path(OUT, "stamp.txt").read_text().strip())
     with open(REPORT) as handle:
         report = handle.read().split("\n")
     if HEADING in report:
@@ -96,4 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(keep_runs="--keep-runs" in sys.argv[1:]))

@@ -215,8 +215,9 @@ own operating point as in the single channel. The steps were set from one timed 
 
 ### Results
 
-The figures are from the whole `signoff run signoff/array16.toml` at commit ce2533d (2026-12-25), which ended
-SIGNOFF PASS with the planted fault caught. Each cell is the worst of the sixteen channels, and at nominal the
+The figures are from the spec check of the whole `signoff run signoff/array16.toml` at commit ce2533d
+(2026-12-25), in which all twelve rows passed. Its planted fault of that day stalled and the run was stopped
+(`doc/design_review.rst`, row 31). @@CI_SENTENCE@@ Each cell is the worst of the sixteen channels, and at nominal the
 channels agree to the printed digits. hp_bias, hp_channel, vcm_driver, the buffer and the gain stage are
 schematics with estimated wire loads, loop_ota is extracted from its layout, and signoff labels the mix "met on
 the schematic". Noise is taken at 50 C on each process corner.
@@ -251,11 +252,20 @@ The VCM pin carries only the driver's gate current. The Rref copy's 200 nA now c
 
 ### Steps
 
-@@STEPS@@
+A 300 mV step into channel 0 moves VCMB by at most 0.87 mV and every other output by at most 0.61 mV, so no
+other channel leaves its 2 mV band, and every channel is back within 2 mV after 16.5, 18.8 and 14.0 ms at tt,
+slow and fast. The single channel takes 16.4, 18.2 and 14.1 ms. With all sixteen inputs stepped VCMB moves up to
+15.7 mV, and the recovery is unchanged. The runs are `make steps` at commit 67dbd7a, and
+`doc/notes/array-steps.md` holds the table.
 
 ### Mismatch
 
-@@MISMATCH@@
+In CI the hp_mismatch row runs 40 samples at slow, and in the run at commit ce2533d all 40 arrays had every
+channel inside 60 to 160 Hz, with channel corners from 63.3 to 81.8 Hz. `make mismatch` ran 40 more arrays at slow
+with seed 4040 (`doc/crossings.md`). 39 were good, and one (sample 40400040) gave no figure, because its power-on
+was still running after 750 s and the run was stopped. Its cause is not traced (`doc/notes/array-simulation-cost.md`).
+Over those runs the channel corners spread from 60.4 to 80.6 Hz with a sigma of 4.8 %, and the corners inside
+one array spread by 10.6 Hz at most.
 
 ## Model
 
@@ -326,7 +336,7 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
 - The noise row at fast reads 17.83 uV against 18 uV, 1 % margin, and 17.94 uV on channel 0 of the array.
 - The VCM driver misses the plan's noise (1.5 uV) and 5 kHz output impedance (30 Ohm) budgets, and has no
   margin without its sixteen Rg returns (`signoff/pending`, `doc/notes/vcm-driver.md`).
-- The array configuration takes @@ARRAY_TIME@@ of 8 cores against its 12 minute budget
+- The array configuration takes about 22 minutes of 8 cores against its 12 minute budget
   (`doc/notes/array-simulation-cost.md`).
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
   the tail node (`doc/notes/buffer-isolbox-convergence.md`).
@@ -339,7 +349,7 @@ means signed off; SIGNOFF OPEN means that every failing item is on the list in `
 step runs in a virtual environment that make builds under `build/venv`, because a system Python may refuse pip.
 
 Main job, the whole circuit at typical with every bench printing its figures, in one `signoff sim` call on
-eight cores with no mismatch samples (@@TYPICAL_TIME@@):
+eight cores with no mismatch samples (2.0 minutes at commit 67dbd7a in a checkout whose virtual environment was built, against 5.8 minutes for `make array`; a fresh clone first builds the environment and the drawing):
 
     make typical
 

@@ -66,3 +66,10 @@ The power-on dominates every AC bench. Run alone it took 129 s of the response b
 - `.nodeset` starts were not tried on the array. A Newton start must converge on 40 CI draws and 40 other
   draws at slow before it is accepted, and that validation did not fit the time left. It is the lever that
   remains for the budget.
+
+## Open
+
+- Sample 40400040 of the 40 held-out arrays (`make mismatch`, seed 4040) was still in its 10 us power-on after
+  750 s and was stopped, so it gave no figure. The other 39 took about 120 s each. The 40 CI draws and the
+  three corners converged at ce2533d. A power-on that converges on every draw, and inside the time budget, is
+  not found yet. The `.nodeset` start is the lever that remains.
