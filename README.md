@@ -217,7 +217,7 @@ own operating point as in the single channel. The steps were set from one timed 
 
 The figures are from the spec check of the whole `signoff run signoff/array16.toml` at commit ce2533d
 (2026-12-25), in which all twelve rows passed. Its planted fault of that day stalled and the run was stopped
-(`doc/design_review.rst`, row 31). @@CI_SENTENCE@@ Each cell is the worst of the sixteen channels, and at nominal the
+(`doc/design_review.rst`, row 31). The whole configuration, with its planted fault (channel 1's buffer on X0), runs in every CI run. Each cell is the worst of the sixteen channels, and at nominal the
 channels agree to the printed digits. hp_bias, hp_channel, vcm_driver, the buffer and the gain stage are
 schematics with estimated wire loads, loop_ota is extracted from its layout, and signoff labels the mix "met on
 the schematic". Noise is taken at 50 C on each process corner.
