@@ -217,7 +217,8 @@ own operating point as in the single channel. The steps were set from one timed 
 
 The figures are from the spec check of the whole `signoff run signoff/array16.toml` at commit ce2533d
 (2026-12-25), in which all twelve rows passed. Its planted fault of that day stalled and the run was stopped
-(`doc/design_review.rst`, row 31). The whole configuration, with its planted fault (channel 1's buffer on X0), runs in every CI run. Each cell is the worst of the sixteen channels, and at nominal the
+(`doc/design_review.rst`, row 31). The whole configuration, with its planted fault (channel 1's buffer on X0), ended SIGNOFF PASS in the
+clean-clone `.ci/run` at commit 6b651af, with the same cells and decks. Each cell is the worst of the sixteen channels, and at nominal the
 channels agree to the printed digits. hp_bias, hp_channel, vcm_driver, the buffer and the gain stage are
 schematics with estimated wire loads, loop_ota is extracted from its layout, and signoff labels the mix "met on
 the schematic". Noise is taken at 50 C on each process corner.
@@ -336,7 +337,8 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
 - The noise row at fast reads 17.83 uV against 18 uV, 1 % margin, and 17.94 uV on channel 0 of the array.
 - The VCM driver misses the plan's noise (1.5 uV) and 5 kHz output impedance (30 Ohm) budgets, and has no
   margin without its sixteen Rg returns (`signoff/pending`, `doc/notes/vcm-driver.md`).
-- The array configuration takes about 22 minutes of 8 cores against its 12 minute budget
+- The array configuration takes 26 minutes of 8 cores against its 12 minute budget (1548 s in the clean-clone
+  `.ci/run` at commit 6b651af), so that run took 2126 s against the 30 minutes that CI should take
   (`doc/notes/array-simulation-cost.md`).
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
   the tail node (`doc/notes/buffer-isolbox-convergence.md`).

@@ -21,8 +21,9 @@ bounds.
 | crosstalk | | 89 |
 
 The final column is from the whole `signoff run signoff/array16.toml -j 8` at commit ce2533d, with the final
-vcm_driver, in which each run shared the machine with seven others. Its spec check took 1241 s, so the array
-configuration takes about 24 minutes of 8 cores with its fault and extraction, twice its 12 minute budget. The
+vcm_driver, in which each run shared the machine with seven others. Its spec check took 1241 s. In the clean-clone
+`.ci/run` at commit 6b651af the whole configuration took 1548 s (spec 1428 s, the planted fault 119 s), more
+than twice its 12 minute budget. The
 40 mismatch samples take 4800 s of the 9350 core-seconds that its runs add up to.
 
 The power-on dominates every AC bench. Run alone it took 129 s of the response bench's 127 s, so the
@@ -31,7 +32,7 @@ The power-on dominates every AC bench. Run alone it took 129 s of the response b
 ## Changes
 
 - **Power-on.** Every bench powers on for 10 ms at a 10 us step (`optran 0 0 0 10u 10m 0`), against the
-  single channel's 20 ms. The analysis takes the power-on's end as its operating point, so the length sets
+  single channel's 20 ms. Each analysis starts its operating point from the power-on's end, and the length sets
   how far X has settled. With the final vcm_driver at slow the response bench read f_low 71.9903 Hz, and on
   slow sample 1 the full 20 ms read 70.8999 Hz.
 - **Transient steps.** On the single channel at slow a 10 us step read THD 0.17235 % against 0.17229 % at

@@ -184,9 +184,11 @@ These were found on the first cut.
 - At slow the mirror side's upper pair halves sit at 89 mV of drain-source voltage against a
   saturation voltage of 102 mV. The figures at slow show no loss from it, but the source resistors
   leave no room to grow.
-- The 5 uA peak of the class-AB stage has not been run as a transient. The output units reach far
-  more than 5 uA at full gate drive, and the floating pair keeps the opposite device on.
-- The array's power-on transient has not been rerun with this compensation.
+- The 5 uA peak of the class-AB stage has been run only through the array's step bench, where one
+  stepped channel moved VCMB by at most 0.87 mV and sixteen by at most 15.7 mV (`make steps`,
+  `doc/notes/array-steps.md`). A 50 uA artefact common to all inputs has not been run.
+- With this compensation the array powers on at a 10 us step. At 15 to 30 us some runs stalled in the power-on
+  (`doc/notes/array-simulation-cost.md`).
 - The cell holds no wire capacitance, so these figures will move once the layout exists.
 
 ## Light load
