@@ -1,9 +1,10 @@
-import datetime
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
+
+from crossings import run_stamp
 
 CONFIG = "signoff/array16.toml"
 REPORT = "doc/crossings.md"
@@ -14,13 +15,6 @@ SEED = 4040  # apart from the draws that CI uses
 HEADING = f"## {SAMPLES} arrays at slow"
 FIGURE = re.compile(r"^f_low_hz = (\S+)$", re.M)
 IN_BAND = re.compile(r"^array_in_band = (\S+)$", re.M)
-
-
-def run_stamp():
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff"], capture_output=True,
-                           text=True).stdout
-    return f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell or bench changes" if dirty else "")
 
 
 def sample_rows(folder):
@@ -40,7 +34,7 @@ def sample_rows(folder):
 def section(f_low, in_band, failed, stamp):
     good = sum(1 for flag in in_band.values() if flag == 1)
     values = [value for sample in f_low.values() for value in sample]
-    spreads = [max(sample) - min(sample) for sample in f_low.values() if len(sample) == 16]
+    spreads = [max(sample) - min(sample) for sample in f_low.values()]
     lines = [
         "",
         HEADING,
@@ -70,7 +64,7 @@ def section(f_low, in_band, failed, stamp):
 def main(keep_runs=False):
     """keep_runs writes the section from the runs already in OUT, stamped as they were."""
     if not keep_runs:
-        stamp = run_stamp()
+        stamp = run_stamp(("cells", "benches", "signoff"), "cell, bench or configuration")
         command = ["signoff", "sim", CONFIG, "response", "--corner", CORNER, "--samples", str(SAMPLES),
                    "--seed", str(SEED), "-j", "8", "--out", OUT]
         run = subprocess.run(command, capture_output=True, text=True)
@@ -83,13 +77,13 @@ def main(keep_runs=False):
     lines = section(f_low, in_band, SAMPLES - len(in_band), Path(OUT, "stamp.txt").read_text().strip())
     with open(REPORT) as handle:
         report = handle.read().split("\n")
+    lines.append("")
     if HEADING in report:
         start = report.index(HEADING) - 1
         end = next((index for index in range(start + 2, len(report)) if report[index].startswith("## ")),
                    len(report))
     else:
         start = end = report.index("## Runs that did not converge on the extracted core")
-        lines.append("")
     report[start:end] = lines
     with open(REPORT, "w") as handle:
         handle.write("\n".join(report))

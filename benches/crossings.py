@@ -94,12 +94,10 @@ def bench_column(bench, corners):
     return bench, column
 
 
-def run_stamp():
+def run_stamp(folders=("cells", "benches", "model"), changes="cell, bench or model"):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "model"], capture_output=True,
-                           text=True).stdout
-    return f"{datetime.date.today()} at commit {commit}" + (" with uncommitted cell, bench or model changes"
-                                                            if dirty else "")
+    dirty = subprocess.run(["git", "status", "--porcelain", *folders], capture_output=True, text=True).stdout
+    return f"{datetime.date.today()} at commit {commit}" + (f" with uncommitted {changes} changes" if dirty else "")
 
 
 def wide_mismatch():
