@@ -256,7 +256,7 @@ The VCM pin carries only the driver's gate current. The Rref copy's 200 nA now c
 A 300 mV step into channel 0 moves VCMB by at most 0.87 mV and every other output by at most 0.61 mV, so no
 other channel leaves its 2 mV band, and every channel is back within 2 mV after 16.5, 18.8 and 14.0 ms at tt,
 slow and fast. The single channel takes 16.4, 18.2 and 14.1 ms. With all sixteen inputs stepped VCMB moves up to
-15.7 mV, and the recovery is unchanged. The runs are `make steps` at commit 67dbd7a, and
+15.7 mV, and the recovery is unchanged. The runs are the `signoff sim` calls that `make steps` makes, at commit ce2533d, and
 `doc/notes/array-steps.md` holds the table.
 
 ### Mismatch

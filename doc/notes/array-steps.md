@@ -4,8 +4,10 @@ A 300 mV step at one input pulls about 3 uA through that channel's Rg until its 
 VCM driver has to hold VCMB while it does. The step bench (`benches/array_step.sp`) puts 300 mV into channel 0
 at 1 ms, then, in a second power-on, into all sixteen channels at once. It prints how far VCMB and every output
 move and when every channel is back within 2 mV of its level before the step. `benches/step.sp` puts the same
-step into the single channel. Both run at tt, slow and fast from `make steps`, which ran on 2026-12-25 at
-commit 67dbd7a with the array benches of commit ce2533d.
+step into the single channel. Both run at tt, slow and fast from `make steps`. The array's runs are the
+`signoff sim` calls that it makes, run on 2026-12-25 at commit ce2533d, and the single channel's at commit
+d48ea71, whose step deck is unchanged since. Every figure is from the schematic netlists of the array, and
+from the single channel with its core and loop_ota extracted.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
