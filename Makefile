@@ -12,7 +12,7 @@ ARRAY_BENCHES = response bandpass thd noise power startup loop_pm vcm_pm crossta
 JOBS ?= 8
 CORNERS = tt slow fast
 
-.PHONY: all venv lock tables tables-update test sim typical array steps crossings mismatch datasheet layout rules signoff check clean
+.PHONY: all venv lock tables tables-update test sim typical array nodeset steps crossings mismatch datasheet layout rules signoff check clean
 
 all: tables typical
 
@@ -45,6 +45,11 @@ typical: layout
 
 array: layout
 	signoff sim signoff/array16.toml $(ARRAY_BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+# the array benches' Newton guesses from a 20 ms power-on at tt, slow and fast, outside CI; rewrites
+# benches/array_nodeset.spice and benches/array_blocks_nodeset.spice
+nodeset: layout
+	$(PYTHON) benches/array_nodeset.py
 
 # 300 mV input steps on one channel and on the array, outside CI
 steps: layout

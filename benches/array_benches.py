@@ -8,9 +8,18 @@ INS = " ".join(f"in{n}" for n in range(N))
 OUTS = " ".join(f"out{n}" for n in range(N))
 XS = " ".join(f"xdut.x{n}" for n in range(N))
 START = """* OPERATING POINT
-* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
-* on the array. Each analysis solves its own operating point from its end and is checked on it.
-optran 0 0 0 10u 10m 0"""
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
+* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
+* source stepping. Each analysis is checked on the point that it used.
+optran 1 0 0 10u 10m 0"""
+# The settled state that the start's guesses come from: the single channel's 20 ms power-on.
+SETTLE = "optran 0 0 0 10u 20m 0"
+# From the guesses at ngspice's 1 pA abstol, Newton took 14 iterations on one channel, 586 on four and did
+# not converge in 1000 on eight or sixteen; at 10 pA it took 7 on eight channels.
+OPTIONS = ".option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo"
+# The power-on itself runs at 1 pA, as the single channel's: at 10 pA it was still in its power-on at fast
+# after 7 minutes.
+SETTLE_OPTIONS = ".option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo"
 SHARED = """VDD_BIAS vdd vdd_bias 0
 VDD_LOOP vdd vdd_loop 0
 VDD_VCM vdd vdd_vcm 0
@@ -34,14 +43,16 @@ def loads():
     return "\n".join(f"CLOAD{n} out{n} 0 1p" for n in range(N))
 
 
-def head(title, sources):
+def head(title, sources, guesses=True):
+    nodeset = "\n.include benches/array_nodeset.spice" if guesses else ""
+    options = OPTIONS if guesses else SETTLE_OPTIONS
     return preamble(title, "cells/goanna_array16.spice") + f"""
 {sources}
 {loads()}
 
 XDUT vdd 0 ibias vcm {INS} {OUTS} goanna_array16
-
-.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
+{nodeset}
+{options}
 """
 
 def in_phase(source_line, label):
@@ -206,7 +217,8 @@ def blocks_head(title, extra_supplies, ib_line="IB vdd ibias 200n", sig="VSIG si
 {inputs}
 {loads()}
 
-.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
+.include benches/array_blocks_nodeset.spice
+{OPTIONS}
 """
 
 power = blocks_head("idle power", """VIB ibias_feed ibias 0
@@ -368,7 +380,7 @@ alterparam vprobe=0
 alterparam iprobe=1
 * A reset restores ngspice's default start, so the start is set again.
 reset
-optran 0 0 0 10u 10m 0
+{START}
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous
@@ -515,14 +527,25 @@ echo "one_victim_move_mv = $&victim_move_mv"
 * ALL SIXTEEN IN PHASE
 alterparam others=1
 reset
-optran 0 0 0 10u 10m 0
+{START}
 tran 10u 60m
 {step_measure("all")}
 .endc
 .end
 """
+# The source of benches/array_nodeset.spice and benches/array_blocks_nodeset.spice (run by
+# benches/array_nodeset.py, outside CI): the idle array after the single channel's 20 ms power-on.
+settle = head("settled node voltages", in_phase("VSIG sig vcms dc 0", "IDLE INPUTS"), guesses=False) + f""".control
+{SETTLE}
+op
+set width=400
+print all > nodes.txt
+{check()}
+.endc
+.end
+"""
 if __name__ == "__main__":
     decks = {"response": response, "bandpass": bandpass, "thd": thd, "noise": noise, "power": power,
-             "startup": startup, "loop_pm": loop_pm, "crosstalk": crosstalk, "step": step}
+             "startup": startup, "loop_pm": loop_pm, "crosstalk": crosstalk, "step": step, "settle": settle}
     for name, text in decks.items():
         (ROOT / f"benches/array_{name}.sp").write_text(text)

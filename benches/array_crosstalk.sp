@@ -51,12 +51,14 @@ CLOAD13 out13 0 1p
 CLOAD14 out14 0 1p
 CLOAD15 out15 0 1p
 
-.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
+.include benches/array_blocks_nodeset.spice
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo
 .control
 * OPERATING POINT
-* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
-* on the array. Each analysis solves its own operating point from its end and is checked on it.
-optran 0 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
+* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
+* source stepping. Each analysis is checked on the point that it used.
+optran 1 0 0 10u 10m 0
 ac dec 50 100 10k
 set analysis_plot = $curplot
 setplot previous

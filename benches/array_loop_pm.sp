@@ -55,12 +55,14 @@ CLOAD13 out13 0 1p
 CLOAD14 out14 0 1p
 CLOAD15 out15 0 1p
 
-.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
+.include benches/array_blocks_nodeset.spice
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo
 .control
 * OPERATING POINT
-* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
-* on the array. Each analysis solves its own operating point from its end and is checked on it.
-optran 0 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
+* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
+* source stepping. Each analysis is checked on the point that it used.
+optran 1 0 0 10u 10m 0
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous
@@ -94,7 +96,11 @@ alterparam vprobe=0
 alterparam iprobe=1
 * A reset restores ngspice's default start, so the start is set again.
 reset
-optran 0 0 0 10u 10m 0
+* OPERATING POINT
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
+* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
+* source stepping. Each analysis is checked on the point that it used.
+optran 1 0 0 10u 10m 0
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous

@@ -47,13 +47,15 @@ CLOAD15 out15 0 1p
 
 XDUT vdd 0 ibias vcm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 goanna_array16
 
-.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
+.include benches/array_nodeset.spice
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo
 .control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl xdut.x0 xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.x5 xdut.x6 xdut.x7 xdut.x8 xdut.x9 xdut.x10 xdut.x11 xdut.x12 xdut.x13 xdut.x14 xdut.x15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 * OPERATING POINT
-* A 10 ms power-on at a 10 us step stands in for the single channel's 20 ms, which takes two minutes
-* on the array. Each analysis solves its own operating point from its end and is checked on it.
-optran 0 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
+* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
+* source stepping. Each analysis is checked on the point that it used.
+optran 1 0 0 10u 10m 0
 tran 10u 60m
 * The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
 * output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.
@@ -112,7 +114,11 @@ echo "one_victim_move_mv = $&victim_move_mv"
 * ALL SIXTEEN IN PHASE
 alterparam others=1
 reset
-optran 0 0 0 10u 10m 0
+* OPERATING POINT
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
+* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
+* source stepping. Each analysis is checked on the point that it used.
+optran 1 0 0 10u 10m 0
 tran 10u 60m
 * The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
 * output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.

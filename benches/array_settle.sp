@@ -1,0 +1,77 @@
+goanna-bridge array settled node voltages bench
+* written by benches/array_benches.py
+.include cells/goanna_array16.spice
+
+* SUPPLIES AND BIAS
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vdd/2}
+RCM vcms vcm 1k
+IB vdd ibias 200n
+
+* IDLE INPUTS
+VSIG sig vcms dc 0
+RSIG0 sig in0 10k
+RSIG1 sig in1 10k
+RSIG2 sig in2 10k
+RSIG3 sig in3 10k
+RSIG4 sig in4 10k
+RSIG5 sig in5 10k
+RSIG6 sig in6 10k
+RSIG7 sig in7 10k
+RSIG8 sig in8 10k
+RSIG9 sig in9 10k
+RSIG10 sig in10 10k
+RSIG11 sig in11 10k
+RSIG12 sig in12 10k
+RSIG13 sig in13 10k
+RSIG14 sig in14 10k
+RSIG15 sig in15 10k
+CLOAD0 out0 0 1p
+CLOAD1 out1 0 1p
+CLOAD2 out2 0 1p
+CLOAD3 out3 0 1p
+CLOAD4 out4 0 1p
+CLOAD5 out5 0 1p
+CLOAD6 out6 0 1p
+CLOAD7 out7 0 1p
+CLOAD8 out8 0 1p
+CLOAD9 out9 0 1p
+CLOAD10 out10 0 1p
+CLOAD11 out11 0 1p
+CLOAD12 out12 0 1p
+CLOAD13 out13 0 1p
+CLOAD14 out14 0 1p
+CLOAD15 out15 0 1p
+
+XDUT vdd 0 ibias vcm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 goanna_array16
+
+.option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo
+.control
+optran 0 0 0 10u 20m 0
+op
+set width=400
+print all > nodes.txt
+* The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
+* output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.
+let balanced = 0
+let loop_error_mv = 1000*abs(v(xdut.vd) - v(xdut.vr))
+let vref_mv = 1000*(v(xdut.vcmb) - v(xdut.vr))
+let driver_offset_mv = 1000*(v(xdut.vcmb) - v(vcm))
+let x_offset_mv = 0
+foreach ch 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let x_channel_mv = 1000*abs(v(xdut.x$ch) - v(xdut.vcmb))
+  if x_channel_mv > x_offset_mv
+    let x_offset_mv = x_channel_mv
+  end
+end
+let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (x_offset_mv <= 20) & (abs(driver_offset_mv) <= 20) & (v(xdut.vctl) >= 0.1) & (v(xdut.vctl) <= v(vdd) - 0.1)
+if balanced < 0.5
+  echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X up to $&x_offset_mv mV from VCMB, VCMB $&driver_offset_mv mV from VCM"
+  quit 1
+end
+echo "loop_error_mv = $&loop_error_mv"
+echo "x_offset_mv = $&x_offset_mv"
+echo "driver_offset_mv = $&driver_offset_mv"
+
+.endc
+.end
