@@ -8,18 +8,19 @@ INS = " ".join(f"in{n}" for n in range(N))
 OUTS = " ".join(f"out{n}" for n in range(N))
 XS = " ".join(f"xdut.x{n}" for n in range(N))
 START = """* OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0"""
-# The settled state that the start's guesses come from: the single channel's 20 ms power-on.
-SETTLE = "optran 0 0 0 10u 20m 0"
-# From the guesses at ngspice's 1 pA abstol, Newton took 14 iterations on one channel, 586 on four and did
-# not converge in 1000 on eight or sixteen; at 10 pA it took 7 on eight channels.
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u"""
+# From the guesses at ngspice's 1 pA abstol, Newton took 14 iterations on one channel and 586 on four, and
+# did not converge in 1000 on eight or sixteen; at 10 pA it took 7 on eight channels.
 OPTIONS = ".option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo"
-# The power-on itself runs at 1 pA, as the single channel's: at 10 pA it was still in its power-on at fast
-# after 7 minutes.
+# The settled state that the guesses come from: the single channel's 20 ms power-on, at 1 pA, because at
+# 10 pA the power-on at fast was still running after 7 minutes.
+SETTLE = "optran 0 0 0 10u 20m 0"
 SETTLE_OPTIONS = ".option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 keepopinfo"
+
 SHARED = """VDD_BIAS vdd vdd_bias 0
 VDD_LOOP vdd vdd_loop 0
 VDD_VCM vdd vdd_vcm 0
@@ -58,7 +59,7 @@ XDUT vdd 0 ibias vcm {INS} {OUTS} goanna_array16
 def in_phase(source_line, label):
     return f"* {label}\n{source_line}\n" + "\n".join(f"RSIG{n} sig in{n} 10k" for n in range(N))
 
-def check(index="", prefix="xdut."):
+def balance(index="", prefix="xdut."):
     i = index
     p = prefix
     return f"""* The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
@@ -74,7 +75,11 @@ foreach ch {CHS}
     let x_offset_mv = x_channel_mv
   end
 end
-let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (x_offset_mv <= 20) & (abs(driver_offset_mv) <= 20) & (v({p}vctl){i} >= 0.1) & (v({p}vctl){i} <= v(vdd){i} - 0.1)
+let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (x_offset_mv <= 20) & (abs(driver_offset_mv) <= 20) & (v({p}vctl){i} >= 0.1) & (v({p}vctl){i} <= v(vdd){i} - 0.1)"""
+
+
+def check(index="", prefix="xdut."):
+    return f"""{balance(index, prefix)}
 if balanced < 0.5
   echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X up to $&x_offset_mv mV from VCMB, VCMB $&driver_offset_mv mV from VCM"
   quit 1
@@ -83,6 +88,7 @@ echo "loop_error_mv = $&loop_error_mv"
 echo "x_offset_mv = $&x_offset_mv"
 echo "driver_offset_mv = $&driver_offset_mv"
 """
+
 
 def ac_checked(sweep, prefix="xdut."):
     """An AC run after the power-on, checked on the operating point that it used."""

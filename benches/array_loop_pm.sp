@@ -59,10 +59,11 @@ CLOAD15 out15 0 1p
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo
 .control
 * OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous
@@ -97,10 +98,11 @@ alterparam iprobe=1
 * A reset restores ngspice's default start, so the start is set again.
 reset
 * OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u
 ac dec 50 0.1 10meg
 set analysis_plot = $curplot
 setplot previous

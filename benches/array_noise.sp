@@ -49,10 +49,11 @@ XDUT vdd 0 ibias vcm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13
 .option method=gear reltol=1e-4 itl1=1000 pivrel=1e-5 abstol=1e-11 keepopinfo
 .control
 * OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u
 
 * The 10 Hz grid ends on 5 kHz, and the trailing 1 keeps every device's integrated share in the
 * integrated plot.

@@ -57,10 +57,11 @@ CLOAD15 out15 0 1p
 .control
 save vdd vcms vcm vcmb vd vr vctl x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 out0 i(vdd) i(vcms) i(vdd_bias) i(vdd_loop) i(vdd_vcm) i(vdd_ch) i(vib)
 * OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u
 tran 10u 4m
 * The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
 * output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.

@@ -52,10 +52,11 @@ XDUT vdd 0 ibias vcm in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13
 .control
 save vdd vcm xdut.vcmb xdut.vd xdut.vr xdut.vctl xdut.x0 xdut.x1 xdut.x2 xdut.x3 xdut.x4 xdut.x5 xdut.x6 xdut.x7 xdut.x8 xdut.x9 xdut.x10 xdut.x11 xdut.x12 xdut.x13 xdut.x14 xdut.x15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
 * OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u
 tran 10u 60m
 * The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
 * output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.
@@ -115,10 +116,11 @@ echo "one_victim_move_mv = $&victim_move_mv"
 alterparam others=1
 reset
 * OPERATING POINT
-* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. If it
-* does not converge in itl1 iterations, a 10 ms power-on at a 10 us step takes its place, with no gmin or
-* source stepping. Each analysis is checked on the point that it used.
-optran 1 0 0 10u 10m 0
+* Newton starts from the settled node voltages that the deck includes, taken at the run's supply. There is
+* no gmin or source stepping, and ngspice's transient fallback ramps the supply over its 10 us, which leaves
+* X far from VCMB: a Newton that fails stops the run at the check of the analysis's own operating point,
+* rather than handing the analysis a point that only looks balanced.
+optran 1 0 0 100n 10u 10u
 tran 10u 60m
 * The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
 * output within 20 mV of the VCM pin. A vector that fails to evaluate leaves balanced at 0.
