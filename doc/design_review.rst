@@ -284,9 +284,13 @@ Each finding held.
      - The array's benches run as the single channel's would take more than 24 minutes of 8 cores, and one THD
        run would pass signoff's 30 minute limit.
      - blocks CI
-     - Shorter power-ons at a 30 us step and 10 us transient steps, each checked against the single
-       channel's settings.
-     - ``doc/notes/array-simulation-cost.md``; the time that ``.ci/run`` prints for each configuration
+     - Every bench but start-up solves its operating point by Newton from settled node voltages at the run's
+       supply (``make nodeset``), at an abstol of 10 pA; a Newton that fails stops the run at the check of its
+       operating point. Transient steps of 10 us, checked against the single channel's settings. The
+       configuration took 406 s of 8 cores against 1548 s with a 10 ms power-on.
+     - ``doc/notes/array-simulation-cost.md``: the whole run of ``signoff/array16.toml`` at commit 786d436, its 40
+       CI draws and 40 held-out draws at slow all converging by Newton; the time that ``.ci/run`` prints for each
+       configuration
    * - 30
      - The driver's loop bench first loaded it with sixteen resistors to an ideal source. Above the gain
        stages' own crossing their inverting inputs are no longer held, the load lightens, and the driver's

@@ -209,39 +209,45 @@ isolation (`isolation_db`) and the driver's output impedance (`zout_ohm`) at 200
 AC run, so the ratio does not depend on the level. Isolation is held at 60 dB by a row of the project's own in
 `signoff/array16.toml`.
 
-Every array bench powers on for 10 ms at a 10 us step before its analysis, and each analysis is checked on its
-own operating point as in the single channel. The steps were set from one timed run of each bench
-(`doc/notes/array-simulation-cost.md`).
+Every array bench but start-up solves its operating point by Newton from settled node voltages, which
+`make nodeset` (`benches/array_nodeset.py`) writes into `benches/array_nodeset.spice` and
+`benches/array_blocks_nodeset.spice` from a 20 ms power-on of the idle array at each corner. The decks run at an
+abstol of 10 pA, at which Newton converges on the sixteen channels. A Newton that fails stops the run at the
+check of its operating point (the loop balanced, every X within 20 mV of VCMB, the driver within 20 mV of the
+VCM pin), because ngspice's transient fallback is set to ramp the supply and so leaves X off balance. The
+start-up bench powers on from zero, and vcm_pm keeps its own 20 ms power-on. The start and the transient steps
+were set from timed runs of each bench (`doc/notes/array-simulation-cost.md`): the array configuration now
+takes 406 s of eight cores (`signoff run signoff/array16.toml -j 8` at commit 786d436), against 1548 s with
+the 10 ms power-on.
 
 ### Results
 
-The figures are from the spec check of the whole `signoff run signoff/array16.toml` at commit ce2533d
-(2026-12-25), in which all twelve rows passed. Its planted fault of that day stalled and the run was stopped
-(`doc/design_review.rst`, row 31). The whole configuration, with its planted fault (channel 1's buffer on X0), ended SIGNOFF PASS in the
-clean-clone `.ci/run` at commit 6b651af, with the same cells and decks. Each cell is the worst of the sixteen channels, and at nominal the
+The figures are from the spec check of the whole `signoff run signoff/array16.toml -j 8` at commit 786d436
+(2026-12-25), which ended SIGNOFF PASS with all twelve rows and its planted fault (channel 1's buffer on X0)
+caught. Each cell is the worst of the sixteen channels, and at nominal the
 channels agree to the printed digits. hp_bias, hp_channel, vcm_driver, the buffer and the gain stage are
 schematics with estimated wire loads, loop_ota is extracted from its layout, and signoff labels the mix "met on
 the schematic". Noise is taken at 50 C on each process corner.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| hp_corner (Hz) | 60 to 160 | 80.8 | 72.0 | 94.9 | met |
+| hp_corner (Hz) | 60 to 160 | 80.8 | 72.0 | 95.0 | met |
 | hp_mismatch (share of 40 arrays with every channel in 60 to 160 Hz) | at least 0.95 | | 1.0 | | met |
-| hf_corner (Hz) | 5000 to 12000 | 7532 | 5327 | 11180 | met |
-| gain_typ (dB), all channels in phase | 19.8 to 20.2 | 20.03 | | | met |
-| gain (dB), all channels in phase | 19.5 to 20.5 | 20.03 | 19.97 | 20.01 | met |
+| hf_corner (Hz) | 5000 to 12000 | 7532 | 5327 | 11183 | met |
+| gain_typ (dB), all channels in phase | 19.8 to 20.2 | 20.02 | | | met |
+| gain (dB), all channels in phase | 19.5 to 20.5 | 20.02 | 19.97 | 20.01 | met |
 | thd (%), all channels in phase | at most 1 | 0.174 | 0.178 | 0.206 | met |
 | noise (uVrms, 50 C), channel 0 | at most 18 | 16.00 | 14.64 | 17.94 | met |
 | power (uW per channel) | at most 7 | 6.47 | | | met |
 | startup (mV) | at most 2 | 0.027 | 0.058 | 0.009 | met |
-| loop_pm (deg), sixteen channels on VCTL | at least 50 | 67.7 | 63.4 | 70.0 | met |
+| loop_pm (deg), sixteen channels on VCTL | at least 50 | 67.7 | 63.4 | 69.9 | met |
 | vcm_pm (deg), sixteen gain stages as load | at least 50 | 60.6 | 60.1 | 58.4 | met |
-| isolation (dB) at 200 Hz, 1 kHz, 5 kHz, own row | at least 60 | 79.5, 77.5, 68.8 | 79.9, 78.3, 70.2 | 75.6, 73.9, 66.4 | met |
-| hp_corner_stretch (Hz), stretch | 80 to 125 | 80.8 | 72.0 | 94.9 | missed at slow |
-| hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 63.3 lowest | | missed at slow (143 of 640 channels) |
+| isolation (dB) at 200 Hz, 1 kHz, 5 kHz, own row | at least 60 | 79.5, 77.5, 68.8 | 80.0, 78.3, 70.2 | 75.6, 73.9, 66.4 | met |
+| hp_corner_stretch (Hz), stretch | 80 to 125 | 80.8 | 72.0 | 95.0 | missed at slow |
+| hp_mismatch_stretch (Hz), stretch | 70 to 140 | | 63.4 lowest | | missed at slow (138 of 640 channels) |
 
 The plan's 70 dB of isolation (30 Ohm) is reached at 200 Hz and 1 kHz at every corner, and at 5 kHz only at slow.
-The driver's output impedance there is 38.2, 43.2 and 36.4 Ohm (`zout_ohm` of the crosstalk bench).
+The driver's output impedance there is 38.2, 43.0 and 36.3 Ohm (`zout_ohm` of the crosstalk bench).
 
 At fast the noise splits into core 16.57, buffer 4.17, gain stage 4.61, driver 1.74, loop 0.22 and the other
 fifteen channels 0.02 uVrms (`benches/noise_top.py`). The driver's share is 1.78 uV at tt and 2.00 uV at slow.
@@ -256,16 +262,16 @@ The VCM pin carries only the driver's gate current. The Rref copy's 200 nA now c
 A 300 mV step into channel 0 moves VCMB by at most 0.87 mV and every other output by at most 0.61 mV, so no
 other channel leaves its 2 mV band, and every channel is back within 2 mV after 16.5, 18.8 and 14.0 ms at tt,
 slow and fast. The single channel takes 16.4, 18.2 and 14.1 ms. With all sixteen inputs stepped VCMB moves up to
-15.7 mV, and the recovery is unchanged. The runs are the `signoff sim` calls that `make steps` makes, at commit ce2533d, and
+15.7 mV, and the recovery is unchanged. The runs are the `signoff sim` calls that `make steps` makes, at commit ce2533d with the 10 ms power-on start that the array benches then used, and
 `doc/notes/array-steps.md` holds the table.
 
 ### Mismatch
 
-In CI the hp_mismatch row runs 40 samples at slow, and in the run at commit ce2533d all 40 arrays had every
-channel inside 60 to 160 Hz, with channel corners from 63.3 to 81.8 Hz. `make mismatch` ran 40 more arrays at slow
-with seed 4040 (`doc/crossings.md`). 39 were good, and one (sample 40400040) gave no figure, because its power-on
-was still running after 750 s and the run was stopped. Its cause is not traced (`doc/notes/array-simulation-cost.md`).
-Over those runs the channel corners spread from 60.4 to 80.6 Hz with a sigma of 4.8 %, and the corners inside
+In CI the hp_mismatch row runs 40 samples at slow, and in the run at commit 786d436 all 40 arrays had every
+channel inside 60 to 160 Hz, with channel corners from 63.4 to 81.9 Hz. `make mismatch` ran 40 more arrays at slow
+with seed 4040 at the same commit (`doc/crossings.md`), and all 40 were good, sample 40400040 among them, which had
+stalled in the 10 ms power-on before the Newton start (`doc/notes/array-simulation-cost.md`).
+Over those runs the channel corners spread from 60.5 to 80.7 Hz with a sigma of 4.8 %, and the corners inside
 one array spread by 10.6 Hz at most.
 
 ## Model
@@ -337,9 +343,6 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
 - The noise row at fast reads 17.83 uV against 18 uV, 1 % margin, and 17.94 uV on channel 0 of the array.
 - The VCM driver misses the plan's noise (1.5 uV) and 5 kHz output impedance (30 Ohm) budgets, and has no
   margin without its sixteen Rg returns (`signoff/pending`, `doc/notes/vcm-driver.md`).
-- The array configuration takes 26 minutes of 8 cores against its 12 minute budget (1548 s in the clean-clone
-  `.ci/run` at commit 6b651af), so that run took 2126 s against the 30 minutes that CI should take
-  (`doc/notes/array-simulation-cost.md`).
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
   the tail node (`doc/notes/buffer-isolbox-convergence.md`).
 
@@ -351,7 +354,7 @@ means signed off; SIGNOFF OPEN means that every failing item is on the list in `
 step runs in a virtual environment that make builds under `build/venv`, because a system Python may refuse pip.
 
 Main job, the whole circuit at typical with every bench printing its figures, in one `signoff sim` call on
-eight cores with no mismatch samples (2.0 minutes at commit 67dbd7a in a checkout whose virtual environment was built, against 5.8 minutes for `make array`; a fresh clone first builds the environment and the drawing):
+eight cores with no mismatch samples (2.0 minutes at commit 67dbd7a in a checkout whose virtual environment was built, against 3.7 minutes for `make array` at commit 786d436; a fresh clone first builds the environment and the drawing):
 
     make typical
 
@@ -360,7 +363,8 @@ configuration in `signoff/`:
 
     make check
 
-`make array` runs the array's benches at typical in one `signoff sim` call, and `make steps` runs the 300 mV
+`make array` runs the array's benches at typical in one `signoff sim` call, `make nodeset` rewrites the array
+benches' Newton guesses after a change to the array's circuit, and `make steps` runs the 300 mV
 step bench on the single channel and on the array at tt, slow and fast (`doc/notes/array-steps.md`).
 `make sim BENCH=thd CORNER=slow` runs one bench at one corner (`BENCH=model` the model bench), `make crossings`
 runs each block's shortest bench and the model at the crossings and rewrites `doc/crossings.md`, `make datasheet`

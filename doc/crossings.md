@@ -47,15 +47,15 @@ Run on 2026-12-24 at commit a8c0e2c. The response bench runs 200 samples at each
 
 ## 40 arrays at slow
 
-Run on 2026-12-25 at commit ce2533d: `signoff sim signoff/array16.toml response --corner slow --samples 40 --seed 4040`, apart from the draws that CI uses. An array is good when all sixteen channels lie inside 60 to 160 Hz.
+Run on 2026-12-25 at commit 786d436: `signoff sim signoff/array16.toml response --corner slow --samples 40 --seed 4040`, apart from the draws that CI uses. An array is good when all sixteen channels lie inside 60 to 160 Hz.
 
 | Figure | Value |
 |---|---|
-| good arrays | 39 of 40 |
-| samples without a figure | 1 |
-| channel f_low, least to greatest (Hz) | 60.4 to 80.6 |
-| channel f_low, mean and sigma (Hz) | 71.36, 3.43 (4.8 %) |
-| spread inside one array, median and greatest (Hz) | 7.7, 10.6 |
+| good arrays | 40 of 40 |
+| samples without a figure | 0 |
+| channel f_low, least to greatest (Hz) | 60.5 to 80.7 |
+| channel f_low, mean and sigma (Hz) | 71.39, 3.43 (4.8 %) |
+| spread inside one array, median and greatest (Hz) | 7.8, 10.6 |
 
 ## Runs that did not converge on the extracted core
 

@@ -187,8 +187,9 @@ These were found on the first cut.
 - The 5 uA peak of the class-AB stage has been run only through the array's step bench, where one
   stepped channel moved VCMB by at most 0.87 mV and sixteen by at most 15.7 mV (`make steps`,
   `doc/notes/array-steps.md`). A 50 uA artefact common to all inputs has not been run.
-- With this compensation the array powers on at a 10 us step. At 15 to 30 us some runs stalled in the power-on
-  (`doc/notes/array-simulation-cost.md`).
+- With this compensation the array powered on at a 10 us step, and at 15 to 30 us some runs stalled in the
+  power-on. The array benches now start by Newton from settled node voltages instead
+  (`doc/notes/array-simulation-cost.md`); the start-up bench's power-on at 10 us still converges.
 - The cell holds no wire capacitance, so these figures will move once the layout exists.
 
 ## Light load
