@@ -310,3 +310,23 @@ Each finding held.
      - The planted fault is channel 1's buffer on X0, which the crosstalk bench catches in one short run. The
        driver's stability without its load is open.
      - ``signoff sim`` of the vcm_pm bench without its gain stages at tt; ``doc/notes/vcm-driver.md``
+   * - 32
+     - At fast the noise row reads 17.83 uVrms against 18, a margin of 1 %, with the buffer at 4.18 and the gain
+       stage at 4.61 uVrms. 3 % of margin (17.46 uVrms) leaves 5.1 uV in quadrature for the two amplifiers.
+     - thin margin on noise
+     - Flicker of the buffer's and the gain stage's input devices cut by area at no power; not built yet.
+     - ``signoff/pending`` (noise_margin_fast); ``signoff sim signoff/goanna.toml noise --corner fast`` at commit
+       5443d54 read 17.83 uVrms
+   * - 33
+     - At tt_bcs_cold the model read 4.2 % above the transistors and the buffer moved 1.042 times X. The AC point
+       of every single-channel deck comes from a 20 ms power-on, and ngspice keeps the isolbox junction's
+       integration conductance of the last power-on step in the small-signal circuit: 69.6 uS from SRC to VDD
+       at that crossing, more than the pair's gm. From a Newton point the follower gain is 1.00006 and f_low
+       97.49 Hz, 0.42 % below the model.
+     - moves every AC and noise figure with the buffer by an amount that follows the deck's step history
+     - The array benches start by Newton from settled node voltages. The single channel's decks and the
+       model's loads deck still take their point from a power-on; the same start, with a check of the
+       junction's stamp on each analysis's point, is not built yet.
+     - ``doc/notes/model-buffer-gain-cold.md`` (runs at commit cb5ea48); ``signoff/pending``
+       (isolbox_ac_stamp, model_tt_bcs_cold). At fast a copy of the noise deck started by Newton from its own
+       power-on's node voltages read 17.83 uVrms, as the power-on did (commit 5443d54)

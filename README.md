@@ -338,8 +338,10 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
   39.4, 50.0 and 17.3 deg at tt, slow and fast).
 - The power-on costs 10 to 30 s a run against gmin stepping, which CI's time carries.
 - The model lies within 0.81 % of the transistors at every corner and crossing but tt_bcs_cold, where it
-  reads 4.2 % high. There the buffer moves 1.042 times X in the whole circuit against 1.0005 times with X
-  driven, and the path is not traced (`doc/notes/model-buffer-gain-cold.md`).
+  reads 4.2 % high. The benches there take their AC point from a power-on, and ngspice keeps the buffer
+  isolbox junction's conductance of the last power-on step in the AC circuit (69.6 uS from SRC to VDD). From a
+  Newton point the model lies 0.42 % off. The single channel's decks do not start by Newton yet
+  (`doc/notes/model-buffer-gain-cold.md`, `signoff/pending`).
 - The noise row at fast reads 17.83 uV against 18 uV, 1 % margin, and 17.94 uV on channel 0 of the array.
 - The VCM driver misses the plan's noise (1.5 uV) and 5 kHz output impedance (30 Ohm) budgets, and has no
   margin without its sixteen Rg returns (`signoff/pending`, `doc/notes/vcm-driver.md`).

@@ -311,7 +311,9 @@ PASS in the clean-clone `.ci/run`. What remains is written down here.
 - The stretch rows are missed at tt and slow, by the choice of f_low explained above.
 - The noise row at fast has 1 % margin (17.83 uV against 18 uV).
 - The model reads 4.2 % high at tt_bcs_cold, where the buffer in the whole circuit moves 1.042 times X
-  against 1.0005 times with X driven. The path is not traced (`doc/notes/model-buffer-gain-cold.md`).
+  against 1.0005 times with X driven. The AC point there comes from a power-on whose last step leaves the
+  buffer isolbox junction's conductance in the AC circuit; from a Newton point the model lies 0.42 % off
+  (`doc/notes/model-buffer-gain-cold.md`).
 - The buffer and the gain stage are not drawn, so their figures carry estimated wire loads.
 - Every whole-circuit operating point comes from a 20 ms power-on transient, because gmin stepping through the
   buffer's p-well junction ends in NaN. signoff notes it on every bench, and each deck checks the point that
