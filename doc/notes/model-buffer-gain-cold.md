@@ -85,3 +85,21 @@ The fault is in how the benches take their small-signal point. We would fix it a
 
 Until then, every AC and noise figure from a deck with the buffer carries a stamp of unknown size (0.62 uS at tt
 gives 0.07 % at XB), and the crossings table should be rerun after the change.
+
+## At the sign-off corners
+
+The stamp is small at tt, slow and fast. Each bench below ran with `signoff sim signoff/goanna.toml BENCH --corner
+X --samples 0` at commit 25f33e9, and its deck was then run again with `.nodeset` guesses from its own power-on's
+end and no power-on, where ngspice converged by Newton with no stepping.
+
+| Corner | Bench | Stamp in the bench (S) | Figure from the power-on | Figure from Newton |
+|---|---|---|---|---|
+| tt | response | 0.62u | f_low 79.877 Hz, gain 19.947 dB | 79.923 Hz, 19.946 dB |
+| slow | response | 0.60u | f_low 71.419 Hz, gain 19.911 dB | 71.453 Hz, 19.909 dB |
+| fast | response | 0.52u | f_low 93.581 Hz, gain 19.909 dB | 93.620 Hz, 19.910 dB |
+| tt, 50 C | noise | 0.58u | 15.885 uVrms | 15.885 uVrms |
+| slow, 50 C | noise | 2.39u | 14.481 uVrms | 14.483 uVrms |
+| fast, 50 C | noise | | 17.830 uVrms | 17.830 uVrms |
+
+So the signed-off rows move by less than 0.06 %, and the stamp matters where it grows past the pair's gm, as at
+tt_bcs_cold.
