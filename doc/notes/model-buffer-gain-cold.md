@@ -89,7 +89,7 @@ gives 0.07 % at XB), and the crossings table should be rerun after the change.
 ## At the sign-off corners
 
 The stamp is small at tt, slow and fast. Each bench below ran with `signoff sim signoff/goanna.toml BENCH --corner
-X --samples 0` at commit 25f33e9, and its deck was then run again with `.nodeset` guesses from its own power-on's
+X --samples 0` at commit 25f33e9 (the slow response at commit 35dd254, with the same cells), and its deck was then run again with `.nodeset` guesses from its own power-on's
 end and no power-on, where ngspice converged by Newton with no stepping.
 
 | Corner | Bench | Stamp in the bench (S) | Figure from the power-on | Figure from Newton |
