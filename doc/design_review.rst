@@ -314,9 +314,11 @@ Each finding held.
      - At fast the noise row reads 17.83 uVrms against 18, a margin of 1 %, with the buffer at 4.18 and the gain
        stage at 4.61 uVrms. 3 % of margin (17.46 uVrms) leaves 5.1 uV in quadrature for the two amplifiers.
      - thin margin on noise
-     - Flicker of the buffer's and the gain stage's input devices cut by area at no power; not built yet.
-     - ``signoff/pending`` (noise_margin_fast); ``signoff sim signoff/goanna.toml noise --corner fast`` at commit
-       5443d54 read 17.83 uVrms
+     - Flicker of the buffer's and the gain stage's devices cut by area at no power. Five attempts on each
+       amplifier reached 17.67 uVrms at fast together, against 17.46, and the pair of cells stopped in the power
+       bench's power-on at slow, so the cells stay as they were.
+     - ``doc/notes/noise-margin-fast.md`` and the two block notes (runs at commits cb5ea48 and 40d32c5);
+       ``signoff/pending`` (noise_margin_fast)
    * - 33
      - At tt_bcs_cold the model read 4.2 % above the transistors and the buffer moved 1.042 times X. The AC point
        of every single-channel deck comes from a 20 ms power-on, and ngspice keeps the isolbox junction's

@@ -343,6 +343,8 @@ fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
   Newton point the model lies 0.42 % off. The single channel's decks do not start by Newton yet
   (`doc/notes/model-buffer-gain-cold.md`, `signoff/pending`).
 - The noise row at fast reads 17.83 uV against 18 uV, 1 % margin, and 17.94 uV on channel 0 of the array.
+  Larger input and load devices in the buffer and the gain stage gave at best 17.67 uV together, against the
+  17.46 uV that 3 % of margin asks, and are not taken (`doc/notes/noise-margin-fast.md`).
 - The VCM driver misses the plan's noise (1.5 uV) and 5 kHz output impedance (30 Ohm) budgets, and has no
   margin without its sixteen Rg returns (`signoff/pending`, `doc/notes/vcm-driver.md`).
 - The buffer's isolbox costs buffer_pm 12 deg at slow (78.6 deg against 90.6 without it), through its 2.6 pF on
