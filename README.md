@@ -319,14 +319,15 @@ write their layouts at test time (`tests/cases/rule_layouts.py`).
 
 ## Operating points
 
-Every bench takes each operating point from a 20 ms power-on transient from zero (`optran 0 0 0 10u 20m 0` in
-its control block), because gmin and source stepping fail on some draws and corners, among them the slow
+Every single-channel bench takes each operating point from a 20 ms power-on transient from zero
+(`optran 0 0 0 10u 20m 0` in its control block), because gmin and source stepping fail on some draws and corners, among them the slow
 response, bandpass, thd and power runs with the buffer's isolbox, and leave a state from which ngspice's own fallback fails too. Each analysis solves
 its operating point again, so each is checked on the point that it used: the replica loop within 3 mV of balance
 (eight sigma of loop_ota's offset), 10 to 100 mV across Rref, X within 20 mV of VCM and VCTL inside the rails. A
 check that fails stops the run (`doc/notes/operating-point-start.md`). No shunt resistance is set
 (`doc/notes/resistor-body-nodes.md`). `make mismatch` runs 200 samples of the response bench at slow and at
-fast on draws apart from CI's and writes their spread into `doc/crossings.md`.
+fast on draws apart from CI's and writes their spread into `doc/crossings.md`. The array benches start by Newton from settled node
+voltages instead (see the array's benches above).
 
 ## Known limits
 
