@@ -42,6 +42,8 @@ named node into `benches/array_nodeset.spice` (the array placed as XDUT) and `be
 (its blocks at the top level). Each guess picks its corner's value by the run's supply (1.08, 1.2 or 1.32 V).
 The start-up bench still powers on from zero, because the power-on is what it measures, and vcm_pm, which
 holds only the driver and sixteen gain stages, keeps its 20 ms power-on.
+The tolerance, figure and fallback cases below ran on scratch copies of the slow response deck, made by
+`signoff sim` at commits 35dd254 to 271f3e9, whose cells are the same.
 
 - **Tolerance.** From the guesses at ngspice's 1 pA abstol Newton took 14 iterations on one channel (the
   array netlist cut down to channel 0), 586 on four channels, and did not converge in 1000 on eight or sixteen.
