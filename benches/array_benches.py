@@ -59,7 +59,7 @@ XDUT vdd 0 ibias vcm {INS} {OUTS} goanna_array16
 def in_phase(source_line, label):
     return f"* {label}\n{source_line}\n" + "\n".join(f"RSIG{n} sig in{n} 10k" for n in range(N))
 
-def balance(index="", prefix="xdut."):
+def check(index="", prefix="xdut."):
     i = index
     p = prefix
     return f"""* The replica loop as in the single channel, every channel's X within 20 mV of VCMB, and the driver's
@@ -75,11 +75,7 @@ foreach ch {CHS}
     let x_offset_mv = x_channel_mv
   end
 end
-let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (x_offset_mv <= 20) & (abs(driver_offset_mv) <= 20) & (v({p}vctl){i} >= 0.1) & (v({p}vctl){i} <= v(vdd){i} - 0.1)"""
-
-
-def check(index="", prefix="xdut."):
-    return f"""{balance(index, prefix)}
+let balanced = (loop_error_mv <= 3) & (vref_mv >= 10) & (vref_mv <= 100) & (x_offset_mv <= 20) & (abs(driver_offset_mv) <= 20) & (v({p}vctl){i} >= 0.1) & (v({p}vctl){i} <= v(vdd){i} - 0.1)
 if balanced < 0.5
   echo "operating point is off: the replica loop is $&loop_error_mv mV from balance, $&vref_mv mV across Rref, X up to $&x_offset_mv mV from VCMB, VCMB $&driver_offset_mv mV from VCM"
   quit 1
@@ -88,7 +84,6 @@ echo "loop_error_mv = $&loop_error_mv"
 echo "x_offset_mv = $&x_offset_mv"
 echo "driver_offset_mv = $&driver_offset_mv"
 """
-
 
 def ac_checked(sweep, prefix="xdut."):
     """An AC run after the power-on, checked on the operating point that it used."""

@@ -18,17 +18,19 @@ BLOCKS_ALIASES = {"vdd_bias": "vdd", "vdd_loop": "vdd", "vdd_vcm": "vdd", "vdd_c
                   "loop_out": "vctl", "vcmb_out": "vcmb"}
 
 
+def folder(corner):
+    return ROOT / "build/nodeset" / corner
+
+
 def start(corner):
     """One settle run; the three corners run at once, one thread each."""
-    out = ROOT / "build/nodeset" / corner
     return subprocess.Popen(["signoff", "sim", "benches/array_settle.toml", "settle", "--corner", corner,
-                             "--samples", "0", "--out", str(out)], cwd=ROOT)
+                             "--samples", "0", "--out", str(folder(corner))], cwd=ROOT)
 
 
 def settled(corner):
-    out = ROOT / "build/nodeset" / corner
     nodes = {}
-    for line in (out / "spec/settle" / corner / "nodes.txt").read_text().splitlines():
+    for line in (folder(corner) / "spec/settle" / corner / "nodes.txt").read_text().splitlines():
         if " = " not in line:
             continue
         name, value = (part.strip() for part in line.split(" = ", 1))
@@ -45,8 +47,11 @@ def settled(corner):
 
 
 def guess(values):
+    """The corner's value, chosen by the supply halfway between two corners'."""
     slow, tt, fast = (f"{values[c]:.6f}" for c in ("slow", "tt", "fast"))
-    return f"{{vdd < 1.14 ? {slow} : vdd > 1.26 ? {fast} : {tt}}}"
+    low = (CORNERS["slow"] + CORNERS["tt"]) / 2
+    high = (CORNERS["tt"] + CORNERS["fast"]) / 2
+    return f"{{vdd < {low:g} ? {slow} : vdd > {high:g} ? {fast} : {tt}}}"
 
 
 def write(path, names, title):
