@@ -332,3 +332,9 @@ Each finding held.
      - ``doc/notes/model-buffer-gain-cold.md`` (runs at commit cb5ea48); ``signoff/pending``
        (isolbox_ac_stamp, model_tt_bcs_cold). At fast a copy of the noise deck started by Newton from its own
        power-on's node voltages read 17.83 uVrms, as the power-on did (commit 5443d54)
+   * - 34
+     - The datasheet gave no limit on VCM's noise, which reaches the input at 0.94, nor said that f_low
+       follows IBIAS at 0.51.
+     - misleads a user
+     - VCM noise limits and a bias current term in the datasheet.
+     - operating conditions, error budget of f_low

@@ -3,8 +3,8 @@
 goanna-bridge is the band-pass and ADC-driver stage of an implantable nerve-recording (ENG) channel on IHP SG13G2.
 It follows the channel's low-noise amplifier, passes 100 Hz to 5 kHz with 20 dB of gain, and drives a 1 pF ADC
 input from 1.08 to 1.32 V over 10 to 50 C. The high-pass corner comes from an on-chip MOS pseudo-resistor of about
-90 MOhm against a 20 pF cap_cmim. A replica loop holds the resistor's gate, so its value follows an on-chip rppd
-resistor and a mirror ratio instead of the PMOS threshold.
+90 MOhm against a 20 pF cap_cmim. A replica loop holds the resistor's gate, so its value is set by the bias current,
+an on-chip rppd resistor and a mirror ratio instead of the PMOS threshold.
 
 ```
  IBIAS ──► hp_core* ────────────── VD, VR ──► loop_ota* ──► VCTL ─┐
@@ -26,9 +26,10 @@ voltage. The resistor is a balanced pair of PMOS units in series (X to M, M to V
 node M and their gate following M, which makes it conduct close to tanh(v/2UT) and keeps THD low at the 20 mVpp
 that X carries.
 
-With g(x) = (1 - e^-x)/x the resistor is R_eq = 2 S K Rref g(x), where S = 4 replica units and K = 121. It follows
-Rref as Rref^0.50 at x = 1.29. Every mirror is built from one unit, a 1/1 um NMOS over a 0.5/10 um NMOS on the same
-gate, and every copy is a whole number of units. That unit keeps the copy error flat within 0.3 % over the process
+With g(x) = (1 - e^-x)/x the resistor is R_eq = 2 S K Rref g(x), where S = 4 replica units and K = 121. At x = 1.29
+it follows Rref as Rref^0.49 and the bias current as Ib^-0.51, so f_low moves about half as much as Ib. Every
+mirror is built from one unit, a 1/1 um NMOS over a 0.5/10 um NMOS on the same gate, and every copy is a whole
+number of units. That unit keeps the copy error flat within 0.3 % over the process
 corners, which removed most of the transistor corner's share of the f_low spread
 (`doc/notes/bias-copy-corner-term.md`).
 

@@ -3,8 +3,8 @@
 goanna-bridge is the band-pass and ADC-driver stage of an implantable nerve-recording (ENG) channel on IHP
 SG13G2. It follows the channel's low-noise amplifier, passes 100 Hz to 5 kHz with 20 dB of gain, and drives a
 1 pF ADC input. The high-pass corner is set by an on-chip PMOS pseudo-resistor of about 95 MOhm against a 20 pF
-cap_cmim. A replica loop holds the resistor's gate, so its value follows an on-chip rppd resistor and a mirror
-ratio instead of the PMOS threshold. The stage needs no trim and no external part.
+cap_cmim. A replica loop holds the resistor's gate, so its value is set by the bias current, an on-chip rppd
+resistor and a mirror ratio instead of the PMOS threshold. The stage needs no trim and no external part.
 
 ## Features
 
@@ -43,7 +43,7 @@ NMOS input pair, and the gain stage a non-inverting amplifier with rhigh feedbac
 | VDD | supply | 1.08 to 1.32 V | 5.27 uA at 1.2 V, 37 C, tt |
 | VSS | ground | 0 V | |
 | IBIAS | bias input | 0.21 V at tt | takes 200 nA from a current source to VDD |
-| VCM | reference input | VDD/2 | 0.22 uA from a source of at most 1 kOhm |
+| VCM | reference input | VDD/2 | 0.22 uA from a source of at most 1 kOhm and 2.3 uVrms of noise (array 1.5 uVrms) |
 | IN | signal input | VCM | 20 pF to X, driven through 10 kOhm, at most 20 mVpp for 200 mVpp out |
 | OUT | signal output | VCM - 4 mV at tt | 1 pF, 200 mVpp at 0.17 % THD |
 
@@ -56,9 +56,17 @@ NMOS input pair, and the gain stage a non-inverting amplifier with rhigh feedbac
 | Bias current into IBIAS | | 200 | | nA |
 | VCM | | VDD/2 | | V |
 | VCM source resistance | | | 1 | kOhm |
+| VCM source noise, 100 Hz to 5 kHz, single channel | | | 2.3 | uVrms |
+| VCM source noise, 100 Hz to 5 kHz, array | | | 1.5 | uVrms |
 | Signal source resistance | | 10 | | kOhm |
 | Load on OUT | | 1 | | pF |
 | Output swing for THD under 0.5 % | | | 400 | mVpp |
+
+Every figure is taken with 200 nA into IBIAS from a current source, and f_low moves about half as much as IBIAS
+(error budget of f_low). The VCM noise limits count noise beyond the source resistance's own. Referred to the
+input at 0.94 (Noise and power), they take the highest noise figure to the specification's 18 uVrms: 17.86 uVrms
+for the single channel at ff_hot_lo (`doc/crossings.md`) and 17.94 uVrms on the array's channel 0 at fast, whose
+crossings were not run.
 
 ## Electrical characteristics
 
@@ -197,12 +205,13 @@ From `benches/datasheet.py` at commit 096ef01 (`signoff sim benches/crossings.to
 ### Error budget of f_low (model)
 
 The model's own figures, at tt unless named. The passives' corners are the kit's sheet values (rppd 234 and
-286 Ohm/sq, cap_cmim 0.9 and 1.1 times typical) through the model's equation, and the temperature and supply
-terms are model bench runs at tt.
+286 Ohm/sq, cap_cmim 0.9 and 1.1 times typical) through the model's equation, as is the bias current, and the
+temperature and supply terms are model bench runs at tt.
 
 | Term | Range | f_low change |
 |---|---|---|
 | Rref sheet resistance | bcs to wcs (-10 to +10 %) | +5.5 to -4.4 % |
+| bias current into IBIAS | 180 to 220 nA (-10 to +10 %) | -5.0 to +5.2 % |
 | C_hp area capacitance | bcs to wcs (-10 to +10 %) | +11.1 to -9.1 % |
 | temperature | 10 to 50 C (against 37 C) | +4.0 to -1.9 % |
 | supply | 1.08 to 1.32 V (against 1.2 V) | +0.3 to -0.3 % |
@@ -212,7 +221,8 @@ terms are model bench runs at tt.
 | all mismatch | one sigma | 5.3 % |
 
 The Rref term is smaller than Rref's own spread because R_eq follows V_ref g(x), which moves as x/(e^x - 1),
-0.49 of Rref at x = 1.29. The temperature and supply terms are from the model bench at tt (`signoff sim
+0.49 of Rref at x = 1.29. The bias current enters through x alone, so f_low follows it as 1 - x/(e^x - 1), 0.51
+of IBIAS. The temperature and supply terms are from the model bench at tt (`signoff sim
 signoff/goanna.toml model --corner tt --at temp=10,50`, commit 096ef01, 83.3 and 78.5 Hz), and the mismatch
 terms from the table above.
 
@@ -254,7 +264,10 @@ transistors' output differs from the model's by 1.09 % of its rms (8.12 mV).
 Input-referred noise at fast and 50 C, by block, from the noise bench's post script (`signoff sim
 signoff/goanna.toml noise --corner fast --at temp=50` in the whole sign-off run at commit 1df4ea7). The block
 figures are ngspice's own integrals of each device and add up to about 1 % under the row's figure, which is the
-trapezoid of the input-referred density over 100 Hz to 5 kHz (`doc/notes/noise-band-integration.md`).
+trapezoid of the input-referred density over 100 Hz to 5 kHz (`doc/notes/noise-band-integration.md`). The noise
+bench gives VCM only the thermal noise of its 1 kOhm source. Noise on the VCM pin reaches OUT through the gain
+stage's Rf/Rg of 9.27 (through the driver's unity gain in the array), so it adds to the input-referred noise at
+about 0.9 times, 0.94 against the 1 kHz gain at fast.
 
 | Block | Noise (uVrms) |
 |---|---|
