@@ -29,9 +29,8 @@ that X carries.
 With g(x) = (1 - e^-x)/x the resistor is R_eq = 2 S K Rref g(x), where S = 4 replica units and K = 121. At x = 1.29
 it follows Rref as Rref^0.49 and the bias current as Ib^-0.51, so f_low moves about half as much as Ib. Every
 mirror is built from one unit, a 1/1 um NMOS over a 0.5/10 um NMOS on the same gate, and every copy is a whole
-number of units. That unit keeps the copy error flat within 0.3 % over the process
-corners, which removed most of the transistor corner's share of the f_low spread
-(`doc/notes/bias-copy-corner-term.md`).
+number of units. That unit keeps the copy error flat within 0.3 % over the process corners, which removed most of
+the transistor corner's share of the f_low spread (`doc/notes/bias-copy-corner-term.md`).
 
 | Block | File | Ports |
 |---|---|---|

@@ -64,9 +64,11 @@ NMOS input pair, and the gain stage a non-inverting amplifier with rhigh feedbac
 
 Every figure is taken with 200 nA into IBIAS from a current source, and f_low moves about half as much as IBIAS
 (error budget of f_low). The VCM noise limits count noise beyond the source resistance's own. Referred to the
-input at 0.94 (Noise and power), they take the highest noise figure to the specification's 18 uVrms: 17.86 uVrms
-for the single channel at ff_hot_lo (`doc/crossings.md`) and 17.94 uVrms on the array's channel 0 at fast, whose
-crossings were not run.
+input at 0.94 (Noise and power), they take the highest noise figure to the specification's 18 uVrms. For the
+single channel that is 17.86 uVrms at ff_hot_lo, with the core extracted (`make crossings` at commit 24aef65,
+`doc/crossings.md`). For the array it is 17.94 uVrms on channel 0 at fast, with loop_ota extracted and the other
+blocks as schematics (whole `signoff run signoff/array16.toml` at commit 786d436). The array's crossings were not
+run.
 
 ## Electrical characteristics
 
@@ -267,7 +269,8 @@ figures are ngspice's own integrals of each device and add up to about 1 % under
 trapezoid of the input-referred density over 100 Hz to 5 kHz (`doc/notes/noise-band-integration.md`). The noise
 bench gives VCM only the thermal noise of its 1 kOhm source. Noise on the VCM pin reaches OUT through the gain
 stage's Rf/Rg of 9.27 (through the driver's unity gain in the array), so it adds to the input-referred noise at
-about 0.9 times, 0.94 against the 1 kHz gain at fast.
+about 0.9 times. Against the 1 kHz gain at fast (19.91 dB, extracted core, run at commit 1df4ea7) it is 0.94.
+Rf/Rg is the ratio of the schematic's rhigh values.
 
 | Block | Noise (uVrms) |
 |---|---|
